@@ -1,0 +1,255 @@
+// Readout channel sequencer
+`timescale 1ns / 1ns
+
+module rdo_seq (
+    input  logic       CLK,
+    input  logic       RST_N,
+    input  logic       MODE,
+    input  logic       TEST,
+    input  logic [3:0] TRIM,
+    input  logic       CMP_LO,
+    input  logic       CMP_HI,
+    output logic       AMP_RST,
+    output logic       SEG_ON,
+    output logic       SEG_CON,
+    output logic [3:0] TRIM_EFF,
+    output logic       INJ_P,
+    output logic       INJ_N,
+    output logic       CMP_CLK,
+    output logic       CMP_EN,
+    output logic       REF_SWAP,
+    output logic       PASS,
+    output logic       FAIL,
+    output logic       DONE
+);
+
+  localparam logic [3:0] TRIM_MID = 4'd8;
+
+  // Cycle counts of the power-up and the closing reset pulse
+  localparam logic [5:0] POWER_UP_RELEASE = 6'd6;
+  localparam logic [5:0] FINISH_RELEASE = 6'd5;
+
+  // Test cycles, counted from the edge that starts the test
+  localparam logic [5:0] HIGH_POS_RELEASE = 6'd6;
+  localparam logic [5:0] HIGH_NEG_RELEASE = 6'd11;
+  localparam logic [5:0] LOW_MODE_ENTRY = 6'd14;
+  localparam logic [5:0] LOW_POS_RELEASE = 6'd20;
+  localparam logic [5:0] LOW_NEG_RELEASE = 6'd25;
+  localparam logic [5:0] LAST_SAMPLE = 6'd28;
+
+  typedef enum logic [1:0] {
+    POWER_UP,
+    IDLE,
+    SELF_TEST,
+    FINISH
+  } phase_t;
+
+  phase_t     phase;
+  logic [5:0] cycle;
+  logic       reset_meta, reset_n;
+  logic       mode_meta, mode_sync;
+  logic       test_meta, test_sync, test_last;
+  logic [3:0] trim_meta, trim_sync;
+  logic       force_mode, test_high, seg_hold, steps_ok;
+  logic       mode_target, mode_settled, test_rise;
+  logic       release_cycle, swap_cycle, strobe_cycle, sample_cycle;
+  logic       sample_ok;
+
+  // Release reset on a clock edge, assert it at once
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N) begin
+      reset_meta <= 1'b0;
+      reset_n    <= 1'b0;
+    end else begin
+      reset_meta <= 1'b1;
+      reset_n    <= reset_meta;
+    end
+  end
+
+  // Synchronise the pins
+  always_ff @(posedge CLK or negedge reset_n) begin
+    if (!reset_n) begin
+      mode_meta <= 1'b0;
+      mode_sync <= 1'b0;
+      test_meta <= 1'b0;
+      test_sync <= 1'b0;
+      test_last <= 1'b0;
+      trim_meta <= TRIM_MID;
+      trim_sync <= TRIM_MID;
+    end else begin
+      mode_meta <= MODE;
+      mode_sync <= mode_meta;
+      test_meta <= TEST;
+      test_sync <= test_meta;
+      test_last <= test_sync;
+      trim_meta <= TRIM;
+      trim_sync <= trim_meta;
+    end
+  end
+
+  assign test_rise    = test_sync && !test_last;
+  assign mode_target  = force_mode ? test_high : mode_sync;
+  assign mode_settled = !seg_hold && SEG_ON == mode_target && SEG_CON == mode_target;
+
+  // Step segment B one control at a time, two cycles apart
+  always_ff @(posedge CLK or negedge reset_n) begin
+    if (!reset_n) begin
+      SEG_ON   <= 1'b0;
+      SEG_CON  <= 1'b0;
+      seg_hold <= 1'b0;
+    end else if (seg_hold) begin
+      seg_hold <= 1'b0;
+    end else if (mode_target && !SEG_ON) begin
+      SEG_ON   <= 1'b1;
+      seg_hold <= 1'b1;
+    end else if (mode_target && !SEG_CON) begin
+      SEG_CON  <= 1'b1;
+      seg_hold <= 1'b1;
+    end else if (!mode_target && SEG_CON) begin
+      SEG_CON  <= 1'b0;
+      seg_hold <= 1'b1;
+    end else if (!mode_target && SEG_ON) begin
+      SEG_ON   <= 1'b0;
+      seg_hold <= 1'b1;
+    end
+  end
+
+  // Force the mid code during the test, else take a code seen on two edges
+  always_ff @(posedge CLK or negedge reset_n) begin
+    if (!reset_n) begin
+      TRIM_EFF <= TRIM_MID;
+    end else if (force_mode) begin
+      TRIM_EFF <= TRIM_MID;
+    end else if (trim_meta == trim_sync) begin
+      TRIM_EFF <= trim_sync;
+    end
+  end
+
+  // Decode the step cycles
+  always_comb begin
+    case (cycle)
+      HIGH_POS_RELEASE, HIGH_NEG_RELEASE, LOW_POS_RELEASE, LOW_NEG_RELEASE: release_cycle = 1'b1;
+      default: release_cycle = 1'b0;
+    endcase
+  end
+
+  always_comb begin
+    swap_cycle   = 1'b0;
+    strobe_cycle = 1'b0;
+    sample_cycle = 1'b0;
+    case (cycle)
+      HIGH_POS_RELEASE + 6'd1, HIGH_NEG_RELEASE + 6'd1,
+      LOW_POS_RELEASE + 6'd1, LOW_NEG_RELEASE + 6'd1: swap_cycle = 1'b1;
+      HIGH_POS_RELEASE + 6'd2, HIGH_NEG_RELEASE + 6'd2,
+      LOW_POS_RELEASE + 6'd2, LOW_NEG_RELEASE + 6'd2: strobe_cycle = 1'b1;
+      HIGH_POS_RELEASE + 6'd3, HIGH_NEG_RELEASE + 6'd3,
+      LOW_POS_RELEASE + 6'd3, LOW_NEG_RELEASE + 6'd3: sample_cycle = 1'b1;
+      default: ;
+    endcase
+  end
+
+  // Both comparators read inverted while the thresholds are swapped
+  assign sample_ok = (CMP_LO ^ REF_SWAP) && (CMP_HI ^ REF_SWAP);
+
+  // Run power-up, idle, self-test and the closing reset pulse
+  always_ff @(posedge CLK or negedge reset_n) begin
+    if (!reset_n) begin
+      phase      <= POWER_UP;
+      cycle      <= '0;
+      AMP_RST    <= 1'b1;
+      INJ_P      <= 1'b0;
+      INJ_N      <= 1'b0;
+      CMP_CLK    <= 1'b0;
+      CMP_EN     <= 1'b0;
+      REF_SWAP   <= 1'b0;
+      PASS       <= 1'b0;
+      FAIL       <= 1'b0;
+      DONE       <= 1'b0;
+      force_mode <= 1'b0;
+      test_high  <= 1'b0;
+      steps_ok   <= 1'b0;
+    end else begin
+      case (phase)
+        POWER_UP: begin
+          if (cycle != '1) cycle <= cycle + 6'd1;
+          if (AMP_RST) begin
+            if (cycle >= POWER_UP_RELEASE && mode_settled) AMP_RST <= 1'b0;
+          end else begin
+            DONE  <= 1'b1;
+            phase <= IDLE;
+          end
+        end
+
+        IDLE: begin
+          if (test_rise) begin
+            phase      <= SELF_TEST;
+            cycle      <= 6'd1;
+            DONE       <= 1'b0;
+            PASS       <= 1'b0;
+            FAIL       <= 1'b0;
+            steps_ok   <= 1'b1;
+            force_mode <= 1'b1;
+            test_high  <= 1'b1;
+            CMP_EN     <= 1'b1;
+            AMP_RST    <= 1'b1;
+            INJ_P      <= 1'b0;
+            INJ_N      <= 1'b1;
+            REF_SWAP   <= 1'b0;
+          end
+        end
+
+        SELF_TEST: begin
+          cycle <= cycle + 6'd1;
+          if (!test_sync || cycle == LAST_SAMPLE) begin
+            // Abort or end: idle the injector under reset, restore the user settings
+            if (!test_sync) steps_ok <= 1'b0;
+            else steps_ok <= steps_ok && sample_ok;
+            phase      <= FINISH;
+            cycle      <= 6'd1;
+            AMP_RST    <= 1'b1;
+            INJ_P      <= 1'b0;
+            INJ_N      <= 1'b0;
+            CMP_CLK    <= 1'b0;
+            CMP_EN     <= 1'b0;
+            REF_SWAP   <= 1'b0;
+            force_mode <= 1'b0;
+          end else begin
+            if (release_cycle) AMP_RST <= 1'b0;
+
+            // Swap the injector at once, positive steps first
+            if (swap_cycle) begin
+              INJ_P <= INJ_N;
+              INJ_N <= INJ_P;
+            end
+
+            if (strobe_cycle) CMP_CLK <= 1'b1;
+
+            // Take the verdicts, then reset for the next step
+            if (sample_cycle) begin
+              steps_ok <= steps_ok && sample_ok;
+              CMP_CLK  <= 1'b0;
+              AMP_RST  <= 1'b1;
+              REF_SWAP <= !REF_SWAP;
+            end
+
+            if (cycle == LOW_MODE_ENTRY) test_high <= 1'b0;
+          end
+        end
+
+        FINISH: begin
+          if (cycle != '1) cycle <= cycle + 6'd1;
+          if (AMP_RST) begin
+            if (cycle >= FINISH_RELEASE && mode_settled) AMP_RST <= 1'b0;
+          end else begin
+            DONE  <= 1'b1;
+            PASS  <= steps_ok;
+            FAIL  <= !steps_ok;
+            phase <= IDLE;
+          end
+        end
+
+      endcase
+    end
+  end
+
+endmodule
