@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 RTL := rtl/rdo_seq.sv
 VVP := build/rtl/rdo_seq.vvp
 
-.PHONY: all rtl channel logic test sim clean
+.PHONY: all rtl channel logic flow test sim clean
 
 # Run the whole channel at typical
 all: channel
@@ -28,6 +28,10 @@ sim: rtl
 
 logic: rtl
 	bash scripts/logic_bench.sh
+
+# Run the sequencer through the OpenROAD flow
+flow:
+	bash scripts/flow.sh
 
 # Sign off every configuration, then list what is still open
 test: rtl

@@ -1,5 +1,4 @@
 * Window comparator trip points
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../ip/rdo_refdiv.spice
 .include ../ip/rdo_wcomp.spice
@@ -8,6 +7,7 @@
 .param tper=10u tfirst=30u
 .csparam vdd={vdd}
 .csparam tper={tper}
+.csparam tfirst={tfirst}
 
 * Supply, with one sense source per comparator
 Vdd vdd 0 {vdd}
@@ -26,7 +26,7 @@ XDIV vref 0 0 vstp vstn vtlp vtln vthp vthn vcm vdd rdo_refdiv
 * Staircase index, one step 5 us before each strobe
 Bidx idx 0 V = { max(floor((time-tfirst)/tper+0.5) + min(((time-tfirst)/tper+0.5-floor((time-tfirst)/tper+0.5))/0.01, 1), 0) }
 
-* Differential input in volts, fine steps of 0.5 mV across both windows
+* Differential input in volts, steps of 0.5 mV across both windows
 Bsw dsw 0 V = { pwl(v(idx), 0,0.250, 8,0.330, 9,0.3345, 97,0.3785, 102,0.4268, 190,0.4708, 199,0.650) }
 
 * Amplifier outputs with their loads
@@ -37,13 +37,15 @@ Ron onsrc outn 1k
 Cop outp 0 2p
 Con outn 0 2p
 
-* Enable at 20 us, clock from 30 us, both through kit inverters
-Ven enin 0 pulse({vdd} 0 20u 1n 1n 1 2)
-XIEN enin 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
-Vck ckin 0 pulse({vdd} 0 {tfirst} 2n 2n {tper/2} {tper})
-XICK ckin 0 0 vdd vdd clk sky130_fd_sc_hd__inv_1
+* Enable at 20 us, clock from 30 us, both through kit buffers
+Ven ensrc 0 pwl(0 0 20u 0 20.002u {vdd})
+Ren ensrc enin 1k
+XBEN enin 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
+Vck cksrc 0 pulse(0 {vdd} {tfirst} 2n 2n {tper/2-2n} {tper})
+Rck cksrc ckin 1k
+XBCK ckin 0 0 vdd vdd clk sky130_fd_sc_hd__buf_1
 
-* Low edge and high edge
+* Low edge and high edge, wired as in the channel
 XLO vddlo 0 outp outn vtlp vtln clk en outlo vbnc rdo_wcomp
 XHI vddhi 0 outn outp vthn vthp clk en outhi vbnc rdo_wcomp
 
@@ -54,61 +56,67 @@ XLHI outhi 0 0 vdd vdd loadhi sky130_fd_sc_hd__inv_1
 .control
 save v(outlo) v(outhi) v(dsw) i(vilo) i(vihi)
 tran 0.5u 2.03m
+echo "wcomp: transient done"
 
-* Measure supply current disabled and enabled
+* Measure supply current disabled with the clock stopped, then enabled
 meas tran ilo_off avg i(vilo) from=10u to=19u
 meas tran ihi_off avg i(vihi) from=10u to=19u
 meas tran ilo_on avg i(vilo) from=32u to=34u
 meas tran ihi_on avg i(vihi) from=32u to=34u
-let cmp_lo_idd_off_ua = 1e6*ilo_off
-let cmp_hi_idd_off_ua = 1e6*ihi_off
-let cmp_lo_idd_on_ua = 1e6*ilo_on
-let cmp_hi_idd_on_ua = 1e6*ihi_on
-echo "cmp_lo_idd_off_ua = $&cmp_lo_idd_off_ua"
-echo "cmp_hi_idd_off_ua = $&cmp_hi_idd_off_ua"
-echo "cmp_lo_idd_on_ua = $&cmp_lo_idd_on_ua"
-echo "cmp_hi_idd_on_ua = $&cmp_hi_idd_on_ua"
+let cmp_idd_off_na = 1e9*(ilo_off + ihi_off)
+let cmp_idd_on_ua = 1e6*(ilo_on + ihi_on)
+echo "cmp_idd_off_na = $&cmp_idd_off_na"
+echo "cmp_idd_on_ua = $&cmp_idd_on_ua"
 
-* Find the strobe at which each output first changes
+* Sample both outputs and the input 2 us after every strobe
+linearize v(outlo) v(outhi) v(dsw)
 let half = vdd/2
-let tlo = -1
-let thi = -1
-meas tran tlo when v(outlo)=half rise=1 td=31u
-meas tran thi when v(outhi)=half fall=1 td=31u
-
-* Place each trip point halfway between the last two input steps
+let nstrobe = 200
+let first = floor((tfirst + 2u)/0.5u + 0.5)
+let stride = floor(tper/0.5u + 0.5)
+let lo_start = v(outlo)[first] gt half
+let hi_start = v(outhi)[first] gt half
+let lo_flips = 0
+let hi_flips = 0
 let trip_lo_mv = -1
 let trip_hi_mv = -1
-if tlo > 0
-  meas tran dlo1 find v(dsw) at=tlo
-  let tlo0 = tlo - tper
-  meas tran dlo0 find v(dsw) at=tlo0
-  let trip_lo_mv = 500*(dlo1 + dlo0)
+let k = 1
+while k < nstrobe
+  let now = first + k*stride
+  let before = now - stride
+  let lo_now = v(outlo)[now] gt half
+  let hi_now = v(outhi)[now] gt half
+  let lo_before = v(outlo)[before] gt half
+  let hi_before = v(outhi)[before] gt half
+  let mid_mv = 500*(v(dsw)[now] + v(dsw)[before])
+  if lo_now <> lo_before
+    let lo_flips = lo_flips + 1
+    let trip_lo_mv = mid_mv
+  end
+  if hi_now <> hi_before
+    let hi_flips = hi_flips + 1
+    let trip_hi_mv = mid_mv
+  end
+  let k = k + 1
 end
-if thi > 0
-  meas tran dhi1 find v(dsw) at=thi
-  let thi0 = thi - tper
-  meas tran dhi0 find v(dsw) at=thi0
-  let trip_hi_mv = 500*(dhi1 + dhi0)
-end
+echo "lo_flips = $&lo_flips"
+echo "hi_flips = $&hi_flips"
 
-* Require both outputs to hold their final state at the last strobe
-meas tran lo_end find v(outlo) at=2.029m
-meas tran hi_end find v(outhi) at=2.029m
-if lo_end < half
+* Accept a trip only from the right start state with exactly one change
+if lo_start <> 0 | lo_flips <> 1
   let trip_lo_mv = -1
 end
-if hi_end > half
+if hi_start <> 1 | hi_flips <> 1
   let trip_hi_mv = -1
 end
 
 * Report, with an error of 999 mV for a trip that was not found
 let trip_lo_err_mv = 999
 let trip_hi_err_mv = 999
-if trip_lo_mv > 0
+if trip_lo_mv gt 0
   let trip_lo_err_mv = abs(trip_lo_mv - 356.5)
 end
-if trip_hi_mv > 0
+if trip_hi_mv gt 0
   let trip_hi_err_mv = abs(trip_hi_mv - 448.8)
 end
 echo "trip_lo_mv = $&trip_lo_mv"

@@ -1,4 +1,93 @@
 * Bias distribution
-
 .subckt rdo_bias VDD VSS IREF SEG_ON VBNC VBNA VBNB VBPA VBPB VCASP VCASN IPR
+
+* Master diode
+XMN0 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit cell of every n mirror, 1 uA
+
+* P line, 2 uA
+* Standard pfets need 1.2 V of gate drive, so every analog pfet is lvt.
+XMN1 VBPA IREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy
+XMN2 VBPA IREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy
+XMP1 XP1 VBPA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1/6 of a W=18 L=2 folding source
+XMP1C VBPA VCASP XP1 VDD sky130_fd_pr__pfet_01v8_lvt W=2.67 L=1 nf=1 ad=0.77 as=0.77 pd=5.92 ps=5.92 $ OTA cascode density, so the diode sees a folding node's drain voltage
+
+* N lines, 1 uA each
+* The OTA tails and the comparator tails get diodes of their own, so comparator kick stays off the OTA.
+XMP2 XP2 VBPA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=2 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ half of the P line diode
+XMP2C VBNA VCASP XP2 VDD sky130_fd_pr__pfet_01v8_lvt W=1.33 L=1 nf=1 ad=0.39 as=0.39 pd=3.24 ps=3.24 $ cascode, keeps the tail reference at 1 uA
+XMN3 VBNA VBNA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit diode
+XMP3 VBNC VBPA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=2 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ half of the P line diode
+XMN4 VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit diode
+
+* P cascode line, 1 uA
+XMN5 VCASP IREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy
+XMP4 VCASP VCASP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cascode type in strong inversion, a folding node's headroom below the cascodes
+
+* N cascode line, 1 uA
+XMP5 VCASN VBPA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=2 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ half of the P line diode
+XMN6 VCASN VCASN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cascode type in strong inversion, a sink's headroom above the cascodes
+
+* Pseudo-resistor line
+* Every stage below 25 nA divides by 8 or 10 with identical W=0.5 L=20 standard-VT units, the narrowest that model at every corner, because
+* subthreshold mirrors of unequal geometry are off by up to 25 times.
+XMN7 NR1 IREF VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ 25 nA, strong-inversion ratio to the unit
+XMPR11 NR1 NR1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ diode of 8 units
+XMPR12 NR1 NR1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
+XMPR13 NR1 NR1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
+XMPR14 NR1 NR1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
+XMPR15 NR1 NR1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
+XMPR16 NR1 NR1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
+XMPR17 NR1 NR1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
+XMPR18 NR1 NR1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
+XMPR1C NR2 NR1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ 2.6 nA
+XMNR21 NR2 NR2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ diode of 8 units
+XMNR22 NR2 NR2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
+XMNR23 NR2 NR2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
+XMNR24 NR2 NR2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
+XMNR25 NR2 NR2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
+XMNR26 NR2 NR2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
+XMNR27 NR2 NR2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
+XMNR28 NR2 NR2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
+XMNR2C NR3 NR2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ 330 pA
+XMPR31 NR3 NR3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ diode of 8 units
+XMPR32 NR3 NR3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
+XMPR33 NR3 NR3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
+XMPR34 NR3 NR3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
+XMPR35 NR3 NR3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
+XMPR36 NR3 NR3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
+XMPR37 NR3 NR3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
+XMPR38 NR3 NR3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
+XMPR3C NR4 NR3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ 41 pA
+XMNR41 NR4 NR4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ diode of 8 units
+XMNR42 NR4 NR4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
+XMNR43 NR4 NR4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
+XMNR44 NR4 NR4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
+XMNR45 NR4 NR4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
+XMNR46 NR4 NR4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
+XMNR47 NR4 NR4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
+XMNR48 NR4 NR4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
+XMNR4C NR5 NR4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ 5 pA
+XMPR51 NR5 NR5 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ diode of 10 units
+XMPR52 NR5 NR5 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
+XMPR53 NR5 NR5 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
+XMPR54 NR5 NR5 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
+XMPR55 NR5 NR5 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
+XMPR56 NR5 NR5 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
+XMPR57 NR5 NR5 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
+XMPR58 NR5 NR5 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
+XMPR59 NR5 NR5 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
+XMPR510 NR5 NR5 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
+XMPR5C IPR NR5 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ 0.5 pA
+XMNR6 IPR IPR VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ diode of one unit, each unit copy takes 0.5 pA
+
+* Segment B lines
+XINVN SEGB SEG_ON VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
+XINVP SEGB SEG_ON VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum logic
+XSNN VBNA SEG_ON VBNB VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes a 0.6 V gate level, no DC current
+XSNP VBNA SEGB VBNB VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes a 0.6 V gate level, no DC current
+XSNO VBNB SEGB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds B's tails off
+XSPN VBPA SEG_ON VBPB VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes a mid-rail gate level, no DC current
+XSPP VBPA SEGB VBPB VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes a mid-rail gate level, no DC current
+XSPO VBPB SEG_ON VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds B's sources off
+
 .ends rdo_bias

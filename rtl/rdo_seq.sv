@@ -48,10 +48,10 @@ module rdo_seq (
   logic [5:0] cycle;
   logic       reset_meta, reset_n;
   logic       mode_meta, mode_sync;
-  logic       test_meta, test_sync, test_last;
+  logic       test_meta, test_sync, test_armed;
   logic [3:0] trim_meta, trim_sync;
-  logic       force_mode, test_high, seg_hold, steps_ok;
-  logic       mode_target, mode_settled, test_rise;
+  logic       force_mode, test_high, test_mode, seg_hold, steps_ok;
+  logic       mode_target, mode_settled, abort;
   logic       release_cycle, swap_cycle, strobe_cycle, sample_cycle;
   logic       sample_ok;
 
@@ -73,7 +73,6 @@ module rdo_seq (
       mode_sync <= 1'b0;
       test_meta <= 1'b0;
       test_sync <= 1'b0;
-      test_last <= 1'b0;
       trim_meta <= TRIM_MID;
       trim_sync <= TRIM_MID;
     end else begin
@@ -81,13 +80,12 @@ module rdo_seq (
       mode_sync <= mode_meta;
       test_meta <= TEST;
       test_sync <= test_meta;
-      test_last <= test_sync;
       trim_meta <= TRIM;
       trim_sync <= trim_meta;
     end
   end
 
-  assign test_rise    = test_sync && !test_last;
+  assign abort        = !test_sync || mode_sync != test_mode;
   assign mode_target  = force_mode ? test_high : mode_sync;
   assign mode_settled = !seg_hold && SEG_ON == mode_target && SEG_CON == mode_target;
 
@@ -167,8 +165,13 @@ module rdo_seq (
       DONE       <= 1'b0;
       force_mode <= 1'b0;
       test_high  <= 1'b0;
+      test_mode  <= 1'b0;
+      test_armed <= 1'b0;
       steps_ok   <= 1'b0;
     end else begin
+      // Arm on TEST low after power-up, so a pin held high from reset never starts a test
+      if (!test_sync && phase != POWER_UP) test_armed <= 1'b1;
+
       case (phase)
         POWER_UP: begin
           if (cycle != '1) cycle <= cycle + 6'd1;
@@ -181,8 +184,10 @@ module rdo_seq (
         end
 
         IDLE: begin
-          if (test_rise) begin
+          if (test_sync && test_armed) begin
             phase      <= SELF_TEST;
+            test_armed <= 1'b0;
+            test_mode  <= mode_sync;
             cycle      <= 6'd1;
             DONE       <= 1'b0;
             PASS       <= 1'b0;
@@ -200,9 +205,9 @@ module rdo_seq (
 
         SELF_TEST: begin
           cycle <= cycle + 6'd1;
-          if (!test_sync || cycle == LAST_SAMPLE) begin
-            // Abort or end: idle the injector under reset, restore the user settings
-            if (!test_sync) steps_ok <= 1'b0;
+          if (abort || cycle == LAST_SAMPLE) begin
+            // End or abort with the injector idle under reset, so no step is left on Cf
+            if (abort) steps_ok <= 1'b0;
             else steps_ok <= steps_ok && sample_ok;
             phase      <= FINISH;
             cycle      <= 6'd1;

@@ -362,7 +362,7 @@ module rdo_seq_tb;
     self_test(NOMINAL, NOMINAL, NOMINAL, NOMINAL);
     check(PASS && !FAIL && DONE, "nominal test after failures did not pass");
 
-    $display("test: mode and trim changes wait for the end of the test");
+    $display("test: a trim change waits for the end of the test");
     MODE = 1'b0;
     TRIM = 4'd5;
     after_edges(8);
@@ -375,18 +375,74 @@ module rdo_seq_tb;
     TEST = 1'b1;
     at_edge(14);
     @(negedge CLK);
-    MODE = 1'b1;
     TRIM = 4'd10;
     at_edge(40);
     expect_trace("TRIM_EFF", trace_trim, "3=8 31=10");
-    expect_trace("SEG_ON", trace_seg_on, "3+ 19- 31+");
-    expect_trace("SEG_CON", trace_seg_con, "5+ 17- 33+");
+    expect_trace("SEG_ON", trace_seg_on, "3+ 19-");
+    expect_trace("SEG_CON", trace_seg_con, "5+ 17-");
     expect_trace("DONE", trace_done, "2- 36+");
-    check(PASS && !FAIL, "test with late mode and trim changes did not pass");
+    check(PASS && !FAIL, "test with a late trim change did not pass");
     tracing = 1'b0;
+    @(negedge CLK);
+    TEST = 1'b0;
+    TRIM = 4'd5;
+    after_edges(8);
+
+    $display("test: a MODE change aborts the test at every cycle");
+    for (int change = 1; change <= 33; change++) begin
+      logic user_mode;
+      user_mode = change % 2;
+      MODE = !user_mode;
+      after_edges(8);
+      @(negedge CLK);
+      start_trace();
+      TEST = 1'b1;
+      at_edge(change - 1);
+      @(negedge CLK);
+      MODE = user_mode;
+      if (change + 2 <= 30) begin
+        at_edge(change + 2);
+        check(AMP_RST && !INJ_P && !INJ_N && !CMP_EN && !CMP_CLK,
+              $sformatf("MODE change before edge %0d did not idle the injector under reset", change));
+      end
+      wait_done(40);
+      if (change <= 28) check(FAIL && !PASS, $sformatf("test with MODE changed before edge %0d did not fail", change));
+      else check(PASS && !FAIL, $sformatf("test with MODE changed before edge %0d did not pass", change));
+      check(SEG_ON == user_mode && SEG_CON == user_mode && TRIM_EFF == 4'd5,
+            $sformatf("new mode not taken under the closing reset after a change before edge %0d", change));
+      after_edges(2);
+      check(!CMP_EN && !AMP_RST && DONE, "a MODE change started another test");
+      @(negedge CLK);
+      TEST = 1'b0;
+      after_edges(4);
+      tracing = 1'b0;
+    end
+    MODE = 1'b0;
+    after_edges(8);
+
+    $display("test: TEST rising during the closing reset starts the next test");
+    self_test(NOMINAL, NOMINAL, NOMINAL, NOMINAL);
+    @(negedge CLK);
+    start_trace();
+    TEST = 1'b1;
+    at_edge(10);
+    @(negedge CLK);
+    TEST = 1'b0;
+    at_edge(14);
+    @(negedge CLK);
+    TEST = 1'b1;
+    at_edge(60);
+    check(PASS && !FAIL && DONE, "test requested during the closing reset did not run and pass");
+    expect_trace("DONE", trace_done, "2- 19+ 20- 54+");
+    tracing = 1'b0;
+    @(negedge CLK);
+    TEST = 1'b0;
+    after_edges(8);
 
     $display("test: TEST held high runs the test once");
-    after_edges(20);
+    @(negedge CLK);
+    TEST = 1'b1;
+    after_edges(60);
     check(DONE && !CMP_EN && !AMP_RST, "test restarted while TEST stayed high");
     @(negedge CLK);
     TEST  = 1'b0;

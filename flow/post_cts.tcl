@@ -1,0 +1,13 @@
+# Sequencer repair after the clock tree
+
+# Reread the constraints with the tree built
+set ::clock_tree_built 1
+source $::env(SEQ_SDC_FILE)
+estimate_parasitics -placement
+
+# Repair setup and hold at both corners
+repair_timing_helper
+
+# Legalise the repaired cells
+detailed_placement
+check_placement -verbose
