@@ -36,6 +36,8 @@ flow:
 # Sign off every configuration, then list what is still open
 test: rtl
 	@status=0; \
+	echo "== measurement tests"; \
+	bash tests/model_tb_test.sh || status=1; \
 	for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \

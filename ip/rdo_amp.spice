@@ -35,7 +35,7 @@ XRSN INN RSTB OUTP VCM sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as
 * direction and the resistance stays above its small-signal value at full swing.
 * They are standard-VT, because an lvt pfet at fast 70 C passes more than the
 * replica current with no gate drive at all. Replica and halves share one unit, so
-* the ratio of 64 holds at every corner.
+* the ratio of 128 holds at every corner.
 XPAP1 INP GA PAP1 VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ four units in series
 XPAP2 PAP1 GA PAP2 VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
 XPAP3 PAP2 GA PAP3 VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
@@ -54,9 +54,9 @@ XPBN3 PBN2 GBP PBN3 OUTP sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15
 XPBN4 PBN3 GBP OUTP OUTP sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
 
 * Pseudo-resistor replicas
-XRA VCM GA GA VCM sky130_fd_pr__pfet_01v8 W=8 L=20 nf=16 ad=1.23 as=1.23 pd=9.44 ps=9.44 $ 16 units in parallel
-XRBN OUTN GBN GBN OUTN sky130_fd_pr__pfet_01v8 W=8 L=20 nf=16 ad=1.23 as=1.23 pd=9.44 ps=9.44 $ 16 units, follows OUTN
-XRBP OUTP GBP GBP OUTP sky130_fd_pr__pfet_01v8 W=8 L=20 nf=16 ad=1.23 as=1.23 pd=9.44 ps=9.44 $ 16 units, follows OUTP
+XRA VCM GA GA VCM sky130_fd_pr__pfet_01v8 W=16 L=20 nf=32 ad=2.39 as=2.39 pd=17.88 ps=17.88 $ 32 units in parallel
+XRBN OUTN GBN GBN OUTN sky130_fd_pr__pfet_01v8 W=16 L=20 nf=32 ad=2.39 as=2.39 pd=17.88 ps=17.88 $ 32 units, follows OUTN
+XRBP OUTP GBP GBP OUTP sky130_fd_pr__pfet_01v8 W=16 L=20 nf=32 ad=2.39 as=2.39 pd=17.88 ps=17.88 $ 32 units, follows OUTP
 XIA GA IPR VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit copy of the IPR line
 XIBN GBN IPR VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit copy of the IPR line
 XIBP GBP IPR VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit copy of the IPR line
