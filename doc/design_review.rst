@@ -30,7 +30,11 @@ that is not met yet stands in ``signoff/pending``.
        1e-15 S, no rshunt.
      - Bench ``op`` (``input_dev_mv``, ``offset_mv``, ``r_pr_tohm``) with the
        project rows ``input_dc`` at every corner and ``mc_input_dc`` over 40
-       samples; the gmin comparison is recorded in ``doc/notes/core-gmin.md``.
+       samples. The gmin comparison is recorded in ``doc/notes/op-gmin.md``
+       (1e-15 and 1e-16 agree within 1 mV at tt and fast, not at slow).
+       The pseudo-resistors are standard-VT pfets, not lvt, because an lvt
+       pfet at fast 70 C passes more than its replica current with no gate
+       drive (``doc/notes/amp-pseudo-resistor.md``).
    * - DR2
      - blocks rows
      - An .ac trim search inside the power-up transient deck sees no supply,
@@ -114,16 +118,22 @@ that is not met yet stands in ``signoff/pending``.
      - Power-up with a 40 mV peak tone at the sensor (rated output) and the
        reset released at its peak stores -800 mV differential on Cf, clips
        the outputs and decays over 0.1 to 1 s.
-     - Not built yet. The rule for the part: after each reset the
-       pseudo-resistors are held near 1 Gohm and ramped to full value within
-       the 2 ms, and start-up is also judged with the tone present and the
-       reset released at its peak.
-     - Pending (``startup_sound``).
+     - Not built yet. A scratch run of rdo_amp at slow showed the case
+       (-389 mV average offset from 2 to 4 ms, ``doc/notes/amp-power-up-in-sound.md``).
+       The rule for the part: after power-up the pseudo-resistor gates are
+       held low and released into the replica's ramp on a signal that the
+       self-test's reset pulses do not touch, and start-up is also judged
+       with the tone present and the reset released at its peak.
+     - Pending (``startup-sound``).
    * - R2
      - risks rows
      - A pseudo-resistor whose gate and well are fixed against VCM conducts
        exponentially harder when the output moves 0.2 V, so THD at slow and
        the low-frequency corner at fast fail under a full-scale tone while
        the small-signal rows still pass.
-     - The pseudo-resistor holds at least 1 Tohm over +/-0.2 V of output.
-     - Bench ``prlin`` with the project row ``pr_swing``.
+     - Two halves in series: the input half has its gate set from VCM, the
+       output half has gate and well following the output through its own
+       replica, and the pseudo-resistor must hold at least 1 Tohm over
+       +/-0.2 V of output.
+     - Bench ``prlin`` with the project row ``pr_swing`` (not met yet:
+       0.98 Tohm at tt and 0.14 Tohm at fast).
