@@ -52,7 +52,18 @@ Every figure below is from the schematic (no layout is extracted yet) and from `
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic | met |
 | flow_violations, setup, hold, derate | 0, 0 ns, 0 ns, 5 % | 0, 7996 ns, 0.132 ns, 5 % | | | flow | met |
 
-The whole-channel rows (startup, tone_hi, tone_lo and their typical rows, selftest, st_catch_high, st_catch_low) are open. Their benches are being rebuilt, because the Icarus sequencer in d_cosim runs only in the first analysis of an ngspice process, so the channel's trim search must run in a process of its own.
+The whole-channel benches run the transistor channel with the sequencer in d_cosim. The channel bench searches the trim code in one ngspice process and runs the power-up and the tone in a second one, because the Icarus sequencer runs only in the first analysis of a process.
+
+| Row | Limit | tt | slow | fast | Bench | State |
+|---|---|---|---|---|---|---|
+| tone_hi, tone_lo (and their typical rows) | 19 to 21 dB | 20.05, 20.05 | 20.11, 20.13 | 20.04, 20.02 | channel | met |
+| startup (and startup_typ) | 2 ms | no settling | no settling | no settling | channel | open |
+| selftest | passes | fails | fails | fails | selftest | open |
+| self-test steps, high mode | 356.5 to 448.8 mV | 389.3 | 341.5 | 388.9 | selftest | printed |
+| st_catch_high, st_catch_low | 1 | 0, 0 | 0, 0 | 0, 0 | stwindow | open |
+| mode_step, mode_settle (stretch) | 10 mV, 1 ms | 0.0003 mV, 0.024 ms | 0.00004 mV, 0.024 ms | 0.0007 mV, 0.024 ms | modestep | met |
+
+Start-up does not settle because the output common mode sits 55 to 61 mV above VCM, outside the 10 mV band, although the differential output settles at once. The self-test fails because the high-edge comparator misjudges in-window steps in the top level, and at slow because the step is below the window. The catch flags count only once the nominal test passes.
 
 ### CPU time of the transient benches at slow
 
@@ -60,7 +71,10 @@ The whole-channel rows (startup, tone_hi, tone_lo and their typical rows, selfte
 |---|---|
 | thd | 18 s per temperature |
 | wcomp | 9.5 s |
-| channel, selftest, stwindow, modestep | not recorded yet |
+| channel | 68 s |
+| selftest | 21 s |
+| stwindow | 114 s (five transients and the trim deck) |
+| modestep | 67 s |
 
 The idd bench (a transient at tt only) takes 16 s.
 
