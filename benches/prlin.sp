@@ -44,15 +44,20 @@ let in = -i(vmn)
 * V/I from zero would pass through infinity near rest.
 let middle = floor(length(vp) / 2)
 let far = abs(v(swing)) ge 0.01
-let chordp = (vp - vp[middle]) / (ip - ip[middle] + 1 - far)
-let chordn = (vn - vn[middle]) / (in - in[middle] + 1 - far)
+* A current equal to its rest value to the last digit counts as open.
+let dip = ip - ip[middle]
+let din = in - in[middle]
+let chordp = (vp - vp[middle]) / (dip + (1 - far) + (dip eq 0) * 1e-40)
+let chordn = (vn - vn[middle]) / (din + (1 - far) + (din eq 0) * 1e-40)
 let chord_min = min(vecmin(chordp + (1 - far) * 1e30), vecmin(chordn + (1 - far) * 1e30))
 
 * Incremental resistance
 * Where a half blocks, the current is flat and its slope can read slightly
 * negative, so negative slopes count as open and are reported by number.
-let incp = deriv(vp) / deriv(ip)
-let incn = deriv(vn) / deriv(in)
+let sip = deriv(ip)
+let sin = deriv(in)
+let incp = deriv(vp) / (sip + (sip eq 0) * 1e-40)
+let incn = deriv(vn) / (sin + (sin eq 0) * 1e-40)
 let negative = (mean(incp lt 0) + mean(incn lt 0)) * length(incp)
 let inc_min = min(vecmin(incp + (incp lt 0) * 1e30), vecmin(incn + (incn lt 0) * 1e30))
 echo "prlin: $&negative points with a negative slope"

@@ -27,7 +27,7 @@ vtrim3 trim3_src 0 pwl(0 0 20u {vdd})
 .include readout_fixture.spice
 
 .control
-save v(outp) v(outn) v(pass) v(fail) v(done) v(xdut.cmp_clk) v(xdut.cmp_lo) v(xdut.cmp_hi) v(xdut.ref_swap)
+save v(outp) v(outn) v(xdut.vcm) v(pass) v(fail) v(done) v(xdut.cmp_clk) v(xdut.cmp_lo) v(xdut.cmp_hi) v(xdut.ref_swap)
 tran 0.5u 700u 0 2u
 echo "selftest: transient done"
 let half = vdd / 2
@@ -62,6 +62,27 @@ echo "step_lo_pos_mv = $&step_lo_pos_mv"
 echo "step_lo_neg_mv = $&step_lo_neg_mv"
 let sign_ok = (out1 gt 0) * (out2 lt 0) * (out3 gt 0) * (out4 lt 0)
 echo "step_signs_ok = $&sign_ok"
+
+* Check the output common mode at each strobe
+* Each preamp pair compares one output with one tap, so a common-mode error
+* of more than a few tens of mV moves both trip points.
+let cm_err = (v(outp) + v(outn)) / 2 - v(xdut.vcm)
+meas tran cm1 find cm_err at=strobe1
+meas tran cm2 find cm_err at=strobe2
+meas tran cm3 find cm_err at=strobe3
+meas tran cm4 find cm_err at=strobe4
+let cm_worst = abs(cm1)
+if abs(cm2) gt cm_worst
+  let cm_worst = abs(cm2)
+end
+if abs(cm3) gt cm_worst
+  let cm_worst = abs(cm3)
+end
+if abs(cm4) gt cm_worst
+  let cm_worst = abs(cm4)
+end
+let step_cm_err_mv = cm_worst * 1e3
+echo "step_cm_err_mv = $&step_cm_err_mv"
 
 * Read the comparators 3 us after each strobe, as the sequencer judges them
 let k = 1

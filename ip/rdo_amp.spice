@@ -9,8 +9,8 @@ XOTAB VDD VSS INP INN OUTP OUTN CMC VBNB VBPB VCASP VCASN SEG_CON rdo_ota
 XCMFB VDD VSS OUTP OUTN VCM CMC VBNA rdo_cmfb
 
 * Fixed feedback capacitors
-XCFP INP OUTN sky130_fd_pr__cap_mim_m3_1 W=6.17 L=6.17 $ 80 fF, top plate on the input node
-XCFN INN OUTP sky130_fd_pr__cap_mim_m3_1 W=6.17 L=6.17 $ 80 fF, top plate on the input node
+XCFP INP OUTN sky130_fd_pr__cap_mim_m3_1 W=6.27 L=6.27 $ 82.5 fF, centres the trim codes over the cap corners, top plate on the input node
+XCFN INN OUTP sky130_fd_pr__cap_mim_m3_1 W=6.27 L=6.27 $ 82.5 fF, centres the trim codes over the cap corners, top plate on the input node
 
 * Control complements
 XIRN RSTB RST VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic

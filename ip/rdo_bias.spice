@@ -8,24 +8,25 @@ XMN0 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4
 * Standard pfets need 1.2 V of gate drive, so every analog pfet is lvt.
 XMN1 VBPA IREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy
 XMN2 VBPA IREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy
-XMP1 XP1 VBPA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1/6 of a W=18 L=2 folding source
-XMP1C VBPA VCASP XP1 VDD sky130_fd_pr__pfet_01v8_lvt W=2.67 L=1 nf=1 ad=0.77 as=0.77 pd=5.92 ps=5.92 $ OTA cascode density, so the diode sees a folding node's drain voltage
+XMP1 XP1 VBPA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=2 ad=1.31 as=1.31 pd=9.87 ps=9.87 $ two fingers of a W=72 L=4 folding source, 2 uA
+XMP1C VBPA VCASP XP1 VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=3 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ near the OTA cascode density, so the diode sees a folding node's drain voltage
 
 * N lines, 1 uA each
 * The OTA tails and the comparator tails get diodes of their own, so comparator kick stays off the OTA.
-XMP2 XP2 VBPA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=2 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ half of the P line diode
-XMP2C VBNA VCASP XP2 VDD sky130_fd_pr__pfet_01v8_lvt W=1.33 L=1 nf=1 ad=0.39 as=0.39 pd=3.24 ps=3.24 $ cascode, keeps the tail reference at 1 uA
+XMP2 XP2 VBPA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=6 L=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one finger of a folding source, 1 uA
+XMP2C VBNA VCASP XP2 VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode, keeps the tail reference at 1 uA
 XMN3 VBNA VBNA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit diode
-XMP3 VBNC VBPA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=2 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ half of the P line diode
+XMP3 VBNC VBPA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=6 L=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one finger of a folding source, 1 uA
 XMN4 VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit diode
 
 * P cascode line, 1 uA
 XMN5 VCASP IREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy
-XMP4 VCASP VCASP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cascode type in strong inversion, a folding node's headroom below the cascodes
+XMP4 VCASP VCASP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cascode type in strong inversion, a folding node's headroom below the cascodes
 
 * N cascode line, 1 uA
-XMP5 VCASN VBPA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=2 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ half of the P line diode
-XMN6 VCASN VCASN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cascode type in strong inversion, a sink's headroom above the cascodes
+XMP5 VCASN VBPA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=6 L=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one finger of a folding source, 1 uA
+XMN6 VCASN VCASN SCN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cascode type in strong inversion, a sink's headroom above the cascodes
+XRCN SCN VSS VSS sky130_fd_pr__res_high_po W=0.35 L=185 $ 200 kohm adds the sinks' 0.19 V resistor drop
 
 * Pseudo-resistor line
 * Every stage below 25 nA divides by 8 or 10 with identical W=0.5 L=20 standard-VT units, the narrowest that model at every corner, because

@@ -19,9 +19,9 @@ clp outp 0 2p
 cln outn 0 2p
 
 * Feedback capacitors of code 8, alone
+* The bench script adds the fixed Cf and the 20 fF bit on node cfa, with the
+* sizes it reads from rdo_amp in the netlist under test.
 vcf cfa 0 dc 0 ac 1
-xcf80 cfa 0 sky130_fd_pr__cap_mim_m3_1 W=6.17 L=6.17
-xcf20 cfa 0 sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01
 vci cia 0 dc 0 ac 1
 xcinj cia 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
 

@@ -16,4 +16,4 @@ The loop is measured broken at the CMFB output (CMC), and again at the segments'
 
 ## Fix
 
-Open. The circuit is not changed by the bench. Lowering the CMFB loop's crossover (less gm in the difference pairs or a smaller sink-to-diode ratio) or moving the CMC pole up (smaller sink gates) must be decided with the amplifier's design.
+The CMC node had the full gate capacitance of four W=8 L=4 sinks behind a 1 uA diode. The sinks are now W=4 L=2 with 32 kohm source resistors, and the CMC diode carries 4 uA through 48 kohm, which moves that pole above 10 MHz. The pairs in strong inversion also lower the loop's crossover. The common-mode loop now has 52.3, 54.7 and 50.8 degrees in high mode at tt, slow and fast, and 66 to 67 degrees in low mode (stab bench, `signoff sim`).

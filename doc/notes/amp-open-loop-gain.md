@@ -14,4 +14,4 @@ Not found yet. The same collapse shows in the adopted design in 3 of 40 mismatch
 
 ## Fix
 
-Open. The rows olg_rest, olg_swing, mc_gain_hi and mc_gain_lo stay pending. The next step is a start-up path that keeps the folding nodes off the ground rail (a weak pull-up on the CMC node's sense side, or a clamp on the folding nodes), shown by .op from several initial states and by a power-up transient at every corner.
+The second operating point has not been seen since the CMFB was rebuilt with degenerated sinks: all 40 mismatch samples of the mc bench at slow settle correctly (gain 20.07 to 20.11 dB in high mode), and the power-up transients of the channel bench settle at every corner. No start-up circuit was added, so the state is not excluded by design. The gain figures of later attempts are in the note on the OTA's open-loop gain.

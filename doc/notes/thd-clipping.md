@@ -19,4 +19,4 @@ The output clips at slow 1.5 V, so the output never reaches 0.8 Vpp. The open-lo
 
 ## Fix
 
-Not fixed yet. The fix is in the OTA and CMFB, as given in the note on the open-loop gain.
+The output common mode now holds within a few mV of VCM over the swing (linear CMFB, see the note on the output common mode), the folding sources have more drain voltage and less saturation voltage, and the OTA's gain at rest is about 75 dB. THD at slow 1.5 V is now -70.9 dB (high mode) and -72.0 dB (low mode) at 0 C, and -60.4 and -61.6 dB at 70 C, with 0.80 Vpp at the output (thd bench, `signoff sim`). The margin at 70 C is 0.4 dB.

@@ -1,0 +1,13 @@
+# Model feedback capacitance taken from copies
+
+## What failed
+
+With both fixed feedback capacitors of rdo_amp drawn at 100 fF in place of 80 fF (the planted fault amp_cf_mid_code), the model's parameter cf stayed at the mid-code value of the kit's capacitors. The transistor gain at the mid code fell by 1.5 to 1.6 dB, and the model followed it in high mode. In low mode the model missed by 0.206 dB at fast, against the 0.2 dB row, and by less than 0.02 dB at tt and slow.
+
+## Cause
+
+The block-run deck of the model (model/rdo_amp_params.spice) measures cf on its own instances of cap_mim_m3_1, written with the sizes of rdo_amp (W=6.17 plus the 20 fF bit), not on the capacitors inside rdo_amp. A change of size in rdo_amp therefore does not reach cf. The input capacitance cx, which the deck derives from the high-mode gain with the stale cf, absorbs the error in high mode and is applied to both modes.
+
+## Fix
+
+The model bench now reads the sizes of the fixed Cf (XCFP) and of the 20 fF bit (XCP3) from rdo_amp in the netlist under test and places those capacitors alone on its measurement node, and it fails when either line is missing. With the planted fault applied, the model's mid-code gain follows the transistors within 0.004 dB at tt, slow and fast (`signoff sim` of the model bench on a patched copy). A wrong feedback capacitor is still judged by the gain rows, because gain_hi at slow is the row that the fault fails.
