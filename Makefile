@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 RTL := rtl/rdo_seq.sv
 VVP := build/rtl/rdo_seq.vvp
 
-.PHONY: all rtl channel logic flow test sim clean
+.PHONY: all rtl channel logic flow modestep-mc crossings test sim clean
 
 # Run the whole channel at typical
 all: channel
@@ -32,6 +32,35 @@ logic: rtl
 # Run the sequencer through the OpenROAD flow
 flow:
 	bash scripts/flow.sh
+
+# Record the mode step over 40 mismatch samples at slow
+modestep-mc: rtl
+	@mkdir -p build/records
+	signoff sim records/modestep-mc.toml modestep --corner slow --samples 40 -j $(JOBS) --out build/records/modestep-mc | tee build/records/modestep-mc.txt
+
+# Crossings of the corner ranges: name, configuration, corner, supply, temperature, benches
+CROSSINGS := fasthotlow:signoff/readout.toml:fast:1.5:70:wcomp,ac,op,stab,selftest,channel \
+  slowhot195:signoff/readout.toml:slow:1.95:70:wcomp,ac,op,stab,thd,selftest \
+  slowhot15:signoff/readout.toml:slow:1.5:70:wcomp,ac,op,stab,thd,selftest \
+  fastcold:signoff/readout.toml:fast:1.95:0:wcomp,ac,op,stab,selftest \
+  slowpasslow:records/crossings.toml:slow_passlow:1.5:0:wcomp,ac,op,stab,thd,selftest \
+  fastpasshigh:records/crossings.toml:fast_passhigh:1.95:70:wcomp,ac,op,stab,selftest
+
+# Run the shortest block benches once at the crossings, outside CI
+crossings: rtl
+	@mkdir -p build/records/crossings
+	@status=0; \
+	for entry in $(CROSSINGS); do \
+	  set -- $$(echo $$entry | tr ':,' '  '); \
+	  name=$$1 config=$$2 corner=$$3 vdd=$$4 temp=$$5; shift 5; \
+	  for bench in "$$@"; do \
+	    echo "== $$bench at $$name ($$corner, vdd $$vdd, $$temp C)"; \
+	    signoff sim $$config $$bench --corner $$corner --at vdd=$$vdd --at temp=$$temp --samples 0 -j 1 \
+	      --out build/records/crossings/$${bench}_$$name > build/records/crossings/$${bench}_$$name.txt 2>&1 || status=1; \
+	    grep '^row' build/records/crossings/$${bench}_$$name.txt || status=1; \
+	  done; \
+	done; \
+	exit $$status
 
 # Sign off every configuration, then list what is still open
 test: rtl

@@ -30,6 +30,7 @@ vtrim3 trim3_src 0 pwl(0 0 20u {code3*vdd})
 .control
 save v(outp) v(outn) v(sp) v(sn) v(xdut.vcm) v(done) v(mode) v(xdut.seg_on) v(xdut.seg_con)
 tran 1u 7m 0 5u
+rusage time
 echo "channel: transient done"
 
 * Check the sequencer reached DONE

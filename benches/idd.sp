@@ -27,6 +27,7 @@ vtrim3 trim3_src 0 pwl(0 0 20u {vdd})
 .control
 save i(vsup) i(vref) v(done) v(xdut.seg_on) v(xdut.seg_con) v(xdut.amp_rst) v(xdut.cmp_en) v(vdd)
 tran 1u 760u 0 2u
+rusage time
 echo "idd: transient done"
 
 * Average the supply current over a static window in each mode

@@ -29,6 +29,7 @@ vtrim3 trim3_src 0 pwl(0 0 20u {vdd})
 .control
 save v(outp) v(outn) v(done) v(xdut.seg_on) v(xdut.seg_con)
 tran 1u 7m 0 5u
+rusage time
 echo "modestep: transient done"
 let half = vdd / 2
 let vd = v(outp) - v(outn)

@@ -29,6 +29,7 @@ vtrim3 trim3_src 0 pwl(0 0 20u {vdd})
 .control
 save v(outp) v(outn) v(xdut.vcm) v(pass) v(fail) v(done) v(xdut.cmp_clk) v(xdut.cmp_lo) v(xdut.cmp_hi) v(xdut.ref_swap)
 tran 0.5u 700u 0 2u
+rusage time
 echo "selftest: transient done"
 let half = vdd / 2
 let vd = v(outp) - v(outn)

@@ -45,6 +45,7 @@ vtrim3 trim3_src 0 pwl(0 0 20u {vdd})
 .control
 save v(outp) v(outn) v(pass) v(fail) v(done) v(xdut.inj_p) v(xdut.cmp_clk) v(xdut.cmp_lo) v(xdut.cmp_hi) v(xdut.ref_swap)
 tran 0.5u 700u 0 2u
+rusage time
 echo "stwindow: transient done"
 let half = vdd / 2
 let vd = v(outp) - v(outn)

@@ -61,6 +61,7 @@ while $mode ge 0
 
   * Run three periods and keep the last two, which are whole periods
   tran 0.5u 3m 0 0.5u
+  rusage time
   linearize v(outp) v(outn)
   let vd = v(outp) - v(outn)
   let first = floor(1m / 0.5u + 0.5)

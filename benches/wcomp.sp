@@ -56,6 +56,7 @@ XLHI outhi 0 0 vdd vdd loadhi sky130_fd_sc_hd__inv_1
 .control
 save v(outlo) v(outhi) v(dsw) i(vilo) i(vihi)
 tran 0.5u 2.03m
+rusage time
 echo "wcomp: transient done"
 
 * Measure supply current disabled with the clock stopped, then enabled

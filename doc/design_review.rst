@@ -82,8 +82,9 @@ that is not met yet stands in ``signoff/pending``.
      - 66 dB of open-loop gain gives THD of -50 to -57 dB at slow 1.5 V.
      - Open-loop gain of at least 80 dB at rest and 70 dB with the outputs
        0.2 V from VCM.
-     - Bench ``olg`` with the project rows ``olg_rest`` and ``olg_swing``;
-       bench ``thd``.
+     - Bench ``olg`` with the project rows ``olg_rest`` and ``olg_swing``
+       (not met: 75.0 and 69.5 dB at slow after three attempts); bench
+       ``thd`` (met, -60.4 dB at slow 70 C).
    * - DR9
      - blocks rows
      - Series MIM pairs for small trim bits leave floating nodes that make
@@ -106,7 +107,8 @@ that is not met yet stands in ``signoff/pending``.
        offset difference (about 16 mV sigma at the output).
      - The stretch rows are judged without mismatch. The spread over 40
        samples is recorded by a make target.
-     - Pending until the corners are closed.
+     - ``make modestep-mc`` runs modestep over 40 samples at slow outside
+       CI (``records/modestep-mc.toml``).
    * - DR12
      - minor
      - Standard-VT transmission gates have a dead band near mid-rail at slow
@@ -124,7 +126,8 @@ that is not met yet stands in ``signoff/pending``.
        held low and released into the replica's ramp on a signal that the
        self-test's reset pulses do not touch, and start-up is also judged
        with the tone present and the reset released at its peak.
-     - Pending (``startup-sound``).
+     - Bench ``startsound`` prints the offset at 2 ms (334.5 to 423.5 mV
+       today); pending (``startup-sound``).
    * - R2
      - risks rows
      - A pseudo-resistor whose gate and well are fixed against VCM conducts
@@ -135,5 +138,5 @@ that is not met yet stands in ``signoff/pending``.
        output half has gate and well following the output through its own
        replica, and the pseudo-resistor must hold at least 1 Tohm over
        +/-0.2 V of output.
-     - Bench ``prlin`` with the project row ``pr_swing`` (not met yet:
-       0.98 Tohm at tt and 0.14 Tohm at fast).
+     - Bench ``prlin`` with the project row ``pr_swing`` (met, 6.5 Tohm
+       or more at every corner).

@@ -21,7 +21,7 @@ XMN4 VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4
 
 * P cascode line, 1 uA
 XMN5 VCASP IREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy
-XMP4 VCASP VCASP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cascode type in strong inversion, a folding node's headroom below the cascodes
+XMP4 VCASP VCASP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cascode type in strong inversion, leaves the output cascodes room at slow 70 C
 
 * N cascode line, 1 uA
 XMP5 VCASN VBPA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=6 L=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one finger of a folding source, 1 uA

@@ -22,61 +22,58 @@ This is one channel of a SKY130 MEMS-microphone interface. A fully differential 
                            +---------+  CMP_LO CMP_HI     +-----------+
 ```
 
-The design is a first cut. Every block exists as transistors and the sequencer as RTL, but several rows of the specification are not met yet, and nothing is drawn. The list of what is open is `signoff/pending`, which `make test` prints.
+Every block exists as transistors and the sequencer as RTL, and the whole channel works at every corner on the schematic. Nothing is drawn yet, so no figure below is from an extracted layout. The list of what is still open is `signoff/pending`, which `make test` prints.
 
 ## Results
 
-Every figure below is from the schematic (no layout is extracted yet) and from `signoff sim signoff/readout.toml BENCH --corner CORNER` runs of the benches named, made while the benches were written. The sequencer's figures are from Icarus and the OpenROAD flow. A row marked open stands in `signoff/pending` with its reason.
+The figures below are from the schematic, in the CI run of commit 41cc086 (`bash .ci/run` on a clean clone, which ended SIGNOFF OPEN with 42 of 44 rows met and the three planted faults caught). Where a row is judged at one corner, the other columns are empty. The sequencer's figures are from Icarus and the OpenROAD flow.
 
 | Row | Limit | tt | slow | fast | Bench | State |
 |---|---|---|---|---|---|---|
-| gain_hi, gain_lo (trimmed) | 19 to 21 dB | 20.03, 20.03 | 20.13, 20.14 | 20.03, 20.01 | ac | met |
-| trim code, residual | never an end code | 7, 0.026 dB | 1, 0.125 dB | 14, 0.030 dB | ac | printed |
-| f_low | under 100 Hz at fast | 0.18 Hz | 0.35 Hz | 0.015 Hz | ac | met |
-| noise_hi | 12 uVrms | 11.83 | 12.07 | 11.84 | noise | open |
-| noise_lo (stretch) | 18 uVrms | 16.25 | 16.54 | 16.56 | noise | met |
-| pm_dm_hi, pm_dm_lo | 55 deg | 90.9, 90.9 | 91.4, 91.5 | 91.1, 91.4 | stab | met |
-| pm_cm_hi | 45 deg | 44.0 | 52.6 | 40.1 | stab | open |
-| pm_cm_lo | 45 deg | 60.1 | 66.9 | 57.0 | stab | met |
-| idd_hi, idd_lo | 70, 40 uA at tt | 61.5, 36.5 | | | idd | met |
-| thd_hi, thd_lo | -60 dB at slow, 0 and 70 C | | -27.4 / -25.5, -27.6 / -25.7 | | thd | open |
-| mc_gain_hi, mc_gain_lo | 19.5 to 20.5 dB, 40 samples | | 3 samples miss | | mc | open |
-| mc_offset_hi, mc_offset_lo | 30 mV, 40 samples | | 1 sample at -39 mV; met | | mc | open, met |
-| model_gain | 0.2 dB | 0.007 | 0.014 | 0.010 | model | met |
-| input_dc (project) | 50 mV | 31.1 | 67.5 | 0.34 | op | open |
-| olg_rest, olg_swing (project) | 80, 70 dB at slow | 59.5, 49.5 | 54.3, 23.7 | 59.3, 54.7 | olg | open |
-| pr_swing (project) | 1 Tohm | 0.98 | 1.17 | 0.14 | prlin | open |
-| trim_op (project) | converges | 1 | 1 | 1 | trimop | met |
-| wcomp trip errors (project) | 10 mV at 1.5 V | 0.25, 0.75 | 0.25, 0.75 | 0.25, 0.75 | wcomp | met |
-| mc wcomp trip errors (project) | 10 mV, 40 samples | | worst 3.25, 3.75 | | wcomp | met |
+| startup | 2 ms | 0.135 | 0.116 | 0.135 | channel | met |
+| tone_hi, tone_lo | 19 to 21 dB | 19.97, 19.97 | 19.85, 19.86 | 19.97, 19.97 | channel | met |
+| gain_hi, gain_lo (trimmed) | 19 to 21 dB | 19.97, 19.97 | 19.85, 19.85 | 19.98, 19.97 | ac | met |
+| trim code | never an end code | 7 | 2 | 14 | ac | printed |
+| f_low | 100 Hz at fast | | | 0.014 Hz | ac | met |
+| noise_hi | 12 uVrms | 7.85 | 7.51 | 8.54 | noise | met |
+| noise_lo (stretch) | 18 uVrms | 10.5 | 10.0 | 11.6 | noise | met |
+| thd_hi, thd_lo | -60 dB at slow, 0 and 70 C | | -70.9 / -60.4, -72.0 / -61.6 | | thd | met |
+| mc_gain_hi, mc_gain_lo | 19.5 to 20.5 dB, 40 samples | | 19.84 to 20.17 | | mc | met |
+| mc_offset_hi, mc_offset_lo | 30 mV, 40 samples | | -2.5 to 2.7, -5.1 to 2.9 | | mc | met |
+| pm_dm_hi, pm_dm_lo | 55 deg | 88.7, 89.4 | 88.5, 89.2 | 88.8, 89.6 | stab | met |
+| pm_cm_hi, pm_cm_lo | 45 deg | 52.3, 66.3 | 54.7, 67.2 | 50.8, 66.4 | stab | met |
+| idd_hi, idd_lo | 70, 40 uA at tt | 63.4, 38.2 | | | idd | met |
+| selftest, mc_selftest | passes | 1 | 1, and 40 of 40 samples | 1 | selftest | met |
+| st_catch_high, st_catch_low | 1 | 1, 1 | 1, 1 | 1, 1 | stwindow | met |
+| model_gain | 0.2 dB | 0.0024 | 0.0034 | 0.0044 | model | met |
+| mode_step, mode_settle (stretch) | 10 mV, 1 ms | 0.0003 mV, 0.025 ms | 0.0003 mV, 0.025 ms | 0.0018 mV, 0.024 ms | modestep | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic | met |
 | flow_violations, setup, hold, derate | 0, 0 ns, 0 ns, 5 % | 0, 7996 ns, 0.132 ns, 5 % | | | flow | met |
+| input_dc, mc_input_dc (project) | 50 mV | 2.0 | 3.0, and 39.4 worst of 40 samples | 0.5 | op | met |
+| olg_rest, olg_swing (project) | 80, 70 dB at slow | | 75.0, 69.5 | | olg | open |
+| pr_swing (project) | 1 Tohm | 6.5 | 7.4 | 118 | prlin | met |
+| trim_op (project) | converges | 1 | 1 | 1 | trimop | met |
+| selftest_cm (project) | 25 mV | 11.2 | 3.4 | 14.2 | selftest | met |
+| wcomp trip errors (project) | 10 mV at 1.5 V | 0.25, 0.75 | 0.25, 0.75 | 0.25, 0.75 | wcomp | met |
+| mc wcomp trip errors (project) | 10 mV, 40 samples | | worst 3.25, 3.75 | | wcomp | met |
 
-The whole-channel benches run the transistor channel with the sequencer in d_cosim. The channel bench searches the trim code in one ngspice process and runs the power-up and the tone in a second one, because the Icarus sequencer runs only in the first analysis of a process.
-
-| Row | Limit | tt | slow | fast | Bench | State |
-|---|---|---|---|---|---|---|
-| tone_hi, tone_lo (and their typical rows) | 19 to 21 dB | 20.05, 20.05 | 20.11, 20.13 | 20.04, 20.02 | channel | met |
-| startup (and startup_typ) | 2 ms | no settling | no settling | no settling | channel | open |
-| selftest | passes | fails | fails | fails | selftest | open |
-| self-test steps, high mode | 356.5 to 448.8 mV | 389.3 | 341.5 | 388.9 | selftest | printed |
-| st_catch_high, st_catch_low | 1 | 0, 0 | 0, 0 | 0, 0 | stwindow | open |
-| mode_step, mode_settle (stretch) | 10 mV, 1 ms | 0.0003 mV, 0.024 ms | 0.00004 mV, 0.024 ms | 0.0007 mV, 0.024 ms | modestep | met |
-
-Start-up does not settle because the output common mode sits 55 to 61 mV above VCM, outside the 10 mV band, although the differential output settles at once. The self-test fails because the high-edge comparator misjudges in-window steps in the top level, and at slow because the step is below the window. The catch flags count only once the nominal test passes.
+The OTA's open-loop gain misses its project rows after three recorded attempts (see `doc/notes/olg-low-gain.md`), although THD meets its row. Power-up with the tone already playing still leaves 334 to 424 mV of offset at 2 ms (bench startsound, no row yet), and stays on the pending list. The block benches were also run once at the crossings of the ranges (fast and hot at 1.5 V, slow and hot, fast and cold, and passives against transistors), where every row was met (`doc/notes/crossings.md`, `make crossings`).
 
 ### CPU time of the transient benches at slow
 
-| Bench | CPU time of one run |
-|---|---|
-| thd | 18 s per temperature |
-| wcomp | 9.5 s |
-| channel | 68 s |
-| selftest | 21 s |
-| stwindow | 114 s (five transients and the trim deck) |
-| modestep | 67 s |
+Each figure is the ngspice analysis time that the deck prints with `rusage time`, from `signoff sim` runs at slow of the same design and decks as the CI run above.
 
-The idd bench (a transient at tt only) takes 16 s.
+| Bench | CPU time |
+|---|---|
+| channel (power-up, tone, mode change) | 60 s |
+| selftest | 20 s |
+| stwindow | about 20 s for each of its transients |
+| modestep | 62 s |
+| startsound | 35 s |
+| thd | 11 to 19 s for each mode and temperature |
+| wcomp | 9 s |
+
+The idd bench, a transient at tt only, takes 15 s. The whole CI run took 9 minutes on 8 cores (54 CPU minutes).
 
 ## Running it
 
@@ -94,7 +91,7 @@ bash .ci/run
 
 to install the packages that CI needs and run the tests (`make test`). `make test` runs the model testbench checks, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The last line of `signoff run` is its verdict. Only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and it is what the project reaches today.
 
-To run one bench at one corner, use `make sim BENCH=ac CORNER=slow`. Other targets are `make logic` (the sequencer's testbenches) and `make flow` (the OpenROAD flow).
+To run one bench at one corner, use `make sim BENCH=ac CORNER=slow`. Other targets are `make logic` (the sequencer's testbenches), `make flow` (the OpenROAD flow) and `make modestep-mc` (the mode step over 40 mismatch samples at slow, recorded outside CI).
 
 ## Layout of the repository
 

@@ -23,6 +23,8 @@ Two effects add up. The gain at rest is about 25 dB short, so the output resista
 | 2 | Sources W=36 L=2, cascodes W=16 L=2 (not adopted) | 77.5 dB in place at tt | not measured | scratch block run; a second operating point appeared, see the note on the open-loop gain |
 | 3 | Sources W=72 L=4, p cascodes W=48 L=3, n cascodes W=8 L=2, input pair W=24 L=1.5, degenerated sinks, linear CMFB with the common mode within 6 mV of VCM | 75.0 dB | 69.5 dB | olg bench, `signoff sim` |
 
+A fourth change moved the p cascodes' bias up (VCASP diode W=0.42 L=2 in place of L=2.5), which gives the output cascodes more room at slow 70 C. THD there improved from -60.4 to -63.7 dB, while the gain at slow fell to 72.9 dB at rest and 69.0 dB at 0.2 V a side (olg and thd benches, `signoff sim`). It was adopted for the THD margin.
+
 With attempt 3 the gain at rest is 75.3, 75.0 and 72.9 dB and at 0.2 V a side 71.9, 69.5 and 68.4 dB at tt, slow and fast. The common mode now holds at the swing, and the gain falls where the output cascodes lose saturation. THD meets its row with attempt 3 (-60.4 dB at slow 70 C, see the note on THD).
 
 ## Fix
