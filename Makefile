@@ -67,6 +67,8 @@ test: rtl
 	@status=0; \
 	echo "== measurement tests"; \
 	bash tests/model_tb_test.sh || status=1; \
+	bash tests/thd_bench_test.sh || status=1; \
+	bash tests/wcomp_bench_test.sh || status=1; \
 	for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \

@@ -26,54 +26,53 @@ Every block exists as transistors and the sequencer as RTL, and the whole channe
 
 ## Results
 
-The figures below are from the schematic, in the CI run of commit 41cc086 (`bash .ci/run` on a clean clone, which ended SIGNOFF OPEN with 42 of 44 rows met and the three planted faults caught). Where a row is judged at one corner, the other columns are empty. The sequencer's figures are from Icarus and the OpenROAD flow.
+The figures below are from the schematic, in the CI run of commit 3572242 (`bash .ci/run` on a clean clone, which ended SIGNOFF OPEN with 42 of 44 rows met and the three planted faults caught). Where a row is judged at one corner, the other columns are empty. The sequencer's figures are from Icarus and the OpenROAD flow.
 
 | Row | Limit | tt | slow | fast | Bench | State |
 |---|---|---|---|---|---|---|
 | startup | 2 ms | 0.135 | 0.116 | 0.135 | channel | met |
-| tone_hi, tone_lo | 19 to 21 dB | 19.97, 19.97 | 19.85, 19.86 | 19.97, 19.97 | channel | met |
-| gain_hi, gain_lo (trimmed) | 19 to 21 dB | 19.97, 19.97 | 19.85, 19.85 | 19.98, 19.97 | ac | met |
-| trim code | never an end code | 7 | 2 | 14 | ac | printed |
+| tone_hi, tone_lo | 19 to 21 dB | 19.96, 19.96 | 19.84, 19.85 | 19.96, 19.96 | channel | met |
+| gain_hi, gain_lo (trimmed) | 19 to 21 dB | 19.96, 19.96 | 19.84, 19.84 | 19.96, 19.96 | ac | met |
+| trim code found by the search | never an end code | 7 | 2 | 14 | ac | printed |
 | f_low | 100 Hz at fast | | | 0.014 Hz | ac | met |
-| noise_hi | 12 uVrms | 7.85 | 7.51 | 8.54 | noise | met |
-| noise_lo (stretch) | 18 uVrms | 10.5 | 10.0 | 11.6 | noise | met |
-| thd_hi, thd_lo | -60 dB at slow, 0 and 70 C | | -70.9 / -60.4, -72.0 / -61.6 | | thd | met |
-| mc_gain_hi, mc_gain_lo | 19.5 to 20.5 dB, 40 samples | | 19.84 to 20.17 | | mc | met |
+| noise_hi | 12 uVrms | 7.96 | 7.57 | 8.72 | noise | met |
+| noise_lo (stretch) | 18 uVrms | 10.6 | 10.1 | 12.0 | noise | met |
+| thd_hi, thd_lo | -60 dB at slow, 0 and 70 C | | -73.1 / -63.7, -74.0 / -64.6 | | thd | met |
+| mc_gain_hi, mc_gain_lo | 19.5 to 20.5 dB, 40 samples | | 19.83 to 20.17 | | mc | met |
 | mc_offset_hi, mc_offset_lo | 30 mV, 40 samples | | -2.5 to 2.7, -5.1 to 2.9 | | mc | met |
-| pm_dm_hi, pm_dm_lo | 55 deg | 88.7, 89.4 | 88.5, 89.2 | 88.8, 89.6 | stab | met |
-| pm_cm_hi, pm_cm_lo | 45 deg | 52.3, 66.3 | 54.7, 67.2 | 50.8, 66.4 | stab | met |
-| idd_hi, idd_lo | 70, 40 uA at tt | 63.4, 38.2 | | | idd | met |
+| pm_dm_hi, pm_dm_lo | 55 deg | 88.7, 89.4 | 88.5, 89.3 | 89.0, 89.7 | stab | met |
+| pm_cm_hi, pm_cm_lo | 45 deg | 52.4, 66.3 | 54.9, 67.2 | 50.9, 66.3 | stab | met |
+| idd_hi, idd_lo | 70, 40 uA at tt | 63.4, 38.3 | | | idd | met |
 | selftest, mc_selftest | passes | 1 | 1, and 40 of 40 samples | 1 | selftest | met |
 | st_catch_high, st_catch_low | 1 | 1, 1 | 1, 1 | 1, 1 | stwindow | met |
-| model_gain | 0.2 dB | 0.0024 | 0.0034 | 0.0044 | model | met |
-| mode_step, mode_settle (stretch) | 10 mV, 1 ms | 0.0003 mV, 0.025 ms | 0.0003 mV, 0.025 ms | 0.0018 mV, 0.024 ms | modestep | met |
+| model_gain | 0.2 dB | 0.0032 | 0.0039 | 0.0034 | model | met |
+| mode_step, mode_settle (stretch) | 10 mV, 1 ms | 0.004 mV, 0.025 ms | 0.0001 mV, 0.025 ms | 0.005 mV, 0.024 ms | modestep | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic | met |
 | flow_violations, setup, hold, derate | 0, 0 ns, 0 ns, 5 % | 0, 7996 ns, 0.132 ns, 5 % | | | flow | met |
-| input_dc, mc_input_dc (project) | 50 mV | 2.0 | 3.0, and 39.4 worst of 40 samples | 0.5 | op | met |
-| olg_rest, olg_swing (project) | 80, 70 dB at slow | | 75.0, 69.5 | | olg | open |
+| input_dc, mc_input_dc (project) | 50 mV | 1.8 | 2.8, and 39.2 worst of 40 samples | 0.5 | op | met |
+| olg_rest, olg_swing (project) | 80, 70 dB at slow | | 72.9, 69.0 | | olg | open |
 | pr_swing (project) | 1 Tohm | 6.5 | 7.4 | 118 | prlin | met |
 | trim_op (project) | converges | 1 | 1 | 1 | trimop | met |
-| selftest_cm (project) | 25 mV | 11.2 | 3.4 | 14.2 | selftest | met |
+| selftest_cm (project) | 25 mV | 11.8 | 3.8 | 15.5 | selftest | met |
 | wcomp trip errors (project) | 10 mV at 1.5 V | 0.25, 0.75 | 0.25, 0.75 | 0.25, 0.75 | wcomp | met |
 | mc wcomp trip errors (project) | 10 mV, 40 samples | | worst 3.25, 3.75 | | wcomp | met |
 
-The OTA's open-loop gain misses its project rows after three recorded attempts (see `doc/notes/olg-low-gain.md`), although THD meets its row. Power-up with the tone already playing still leaves 334 to 424 mV of offset at 2 ms (bench startsound, no row yet), and stays on the pending list. The block benches were also run once at the crossings of the ranges (fast and hot at 1.5 V, slow and hot, fast and cold, and passives against transistors), where every row was met (`doc/notes/crossings.md`, `make crossings`).
+The OTA's open-loop gain misses its project rows after four recorded attempts (see `doc/notes/olg-low-gain.md`), although THD meets its row with 3.7 dB to spare. Power-up with the tone already playing still leaves 334 to 424 mV of offset at 2 ms. The startsound bench shows it (`make sim BENCH=startsound CORNER=slow`), has no row yet and is not run by CI, and the case stays on the pending list. The block benches were also run once at the crossings of the ranges (fast and hot at 1.5 V, slow and hot, fast and cold, and passives against transistors), where every row was met (`doc/notes/crossings.md`, `make crossings`). The mode step over 40 mismatch samples at slow spreads from 1.2 to 56.5 mV (`records/modestep-mc.md`).
 
 ### CPU time of the transient benches at slow
 
-Each figure is the ngspice analysis time that the deck prints with `rusage time`, from `signoff sim` runs at slow of the same design and decks as the CI run above.
+Each figure is the ngspice analysis time that the deck prints with `rusage time`, from the logs of the same CI run (eight runs in parallel on 8 cores).
 
 | Bench | CPU time |
 |---|---|
-| channel (power-up, tone, mode change) | 60 s |
-| selftest | 20 s |
-| stwindow | about 20 s for each of its transients |
-| modestep | 62 s |
-| startsound | 35 s |
-| thd | 11 to 19 s for each mode and temperature |
-| wcomp | 9 s |
+| channel (power-up, tone, mode change) | 82 s |
+| selftest | 22 s, and 17 to 26 s for each of the 40 mismatch samples |
+| stwindow | 19 to 31 s for each of its five transients |
+| modestep | 72 s |
+| thd | 17 to 28 s for each mode and temperature |
+| wcomp | 9 s, and 8 to 12 s for each of the 40 mismatch samples |
 
-The idd bench, a transient at tt only, takes 15 s. The whole CI run took 9 minutes on 8 cores (54 CPU minutes).
+The idd bench, a transient at tt only, took 17 s, and the startsound bench 35 s at slow in a separate run. The whole CI run took 7.5 minutes on 8 cores.
 
 ## Running it
 
