@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan of the readout channel was reviewed before design work by reviewers
-who had only the requirements and the plan. Each finding below was shown with
-a failing case, and the plan was fixed before the first circuit. A second
-review of the plan added R1 and R2. No limit was eased for any of them.
+The plan of the readout channel was reviewed before design work, against the
+requirements and the plan alone. Each finding below was shown with a failing
+case, and the plan was fixed before the first circuit. A second review of the
+plan added R1 and R2. No limit was eased for any of them.
 
 The last column names the bench or run of this project that covers the
 finding. A bench named there is listed in ``signoff/readout.toml``, and a row

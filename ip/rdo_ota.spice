@@ -26,9 +26,9 @@ XM6 OUTN VCP FOLDN VDD sky130_fd_pr__pfet_01v8_lvt W=48 L=3 nf=4 ad=8.7 as=8.7 p
 XM7 OUTP VCP FOLDP VDD sky130_fd_pr__pfet_01v8_lvt W=48 L=3 nf=4 ad=8.7 as=8.7 pd=61.45 ps=61.45 $ lvt, weak inversion for headroom at 1.5 V, L=3 for gain
 XM8 OUTN VCN SINKN VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87 $ small Vdsat, L=2 for gain
 XM9 OUTP VCN SINKP VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87 $ small Vdsat, L=2 for gain
-XM10 SINKN CMC SRN VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 6 uA, three times the CMC diode; 8 um2 keeps the CMC pole above 10 MHz
+XM10 SINKN CMC SRN VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 6 uA, 1.5 times the CMC diode; 8 um2 keeps the CMC pole above 10 MHz
 XR10 SRN VSS VSS sky130_fd_pr__res_high_po W=0.35 L=30 $ 32 kohm, 0.19 V, sets the ratio to the CMC diode and cuts the sink's flicker noise
-XM11 SINKP CMC SRP VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 6 uA, three times the CMC diode; 8 um2 keeps the CMC pole above 10 MHz
+XM11 SINKP CMC SRP VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 6 uA, 1.5 times the CMC diode; 8 um2 keeps the CMC pole above 10 MHz
 XR11 SRP VSS VSS sky130_fd_pr__res_high_po W=0.35 L=30 $ 32 kohm, 0.19 V, sets the ratio to the CMC diode and cuts the sink's flicker noise
 
 .ends rdo_ota
