@@ -6,22 +6,10 @@ work=build/tests/thd
 mkdir -p "$work"
 failures=0
 
-# Write a configuration whose rdo_amp is the given stand-in
-configure() {
-  local standin=$1 config=$2
-  awk -v standin="$standin" '
-    /^\[\[fault\]\]/ { skip = 1 }
-    skip { next }
-    { print }
-    /^name = "rdo_amp"$/ { print "schematic = \"" standin "\"" }
-  ' signoff/readout.toml > "$config"
-  grep -q "$standin" "$config"
-}
-
 # Run the thd bench on a stand-in and print its high-mode figure at 0 C
 run_thd() {
   local name=$1
-  configure "tests/cases/thd_standin_$name.spice" "$work/$name.toml" || return 1
+  bash tests/standin_config.sh rdo_amp "tests/cases/thd_standin_$name.spice" "$work/$name.toml" || return 1
   signoff sim "$work/$name.toml" thd --corner tt --samples 0 -j 2 --out "$work/$name" > "$work/$name.log" 2>&1
   sed -n 's/^thd tt temp=0: .*thd_hi_db=\([-0-9.e+]*\).*/\1/p' "$work/$name.log"
 }

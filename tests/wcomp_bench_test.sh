@@ -9,13 +9,7 @@ failures=0
 # Run the wcomp bench at tt on a stand-in and print both trip errors
 run_wcomp() {
   local name=$1 config="$work/$1.toml"
-  awk -v standin="tests/cases/wcomp_standin_$name.spice" '
-    /^\[\[fault\]\]/ { skip = 1 }
-    skip { next }
-    { print }
-    /^name = "rdo_wcomp"$/ { print "schematic = \"" standin "\"" }
-  ' signoff/readout.toml > "$config"
-  grep -q "wcomp_standin_$name" "$config" || return 1
+  bash tests/standin_config.sh rdo_wcomp "tests/cases/wcomp_standin_$name.spice" "$config" || return 1
   signoff sim "$config" wcomp --corner tt --samples 0 -j 1 --out "$work/$name" > "$work/$name.log" 2>&1
   sed -n 's/^wcomp tt vdd=1.5: .*trip_lo_err_mv=\([-0-9.e+]*\).*trip_hi_err_mv=\([-0-9.e+]*\).*/\1 \2/p' "$work/$name.log"
 }
