@@ -3,7 +3,7 @@
 * nodes sp and sn, and the pin sources clk_src, rstn_src, mode_src, test_src
 * and trim0_src to trim3_src.
 
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../ip/readout.spice
 
 * References

@@ -66,9 +66,12 @@ def main():
         top = [f'.include "{header}"', f'.include "{netlist}"']
     else:
         print("stab: no SIGNOFF_NETLIST, so the sources and the typical corner are used")
+        kit = os.environ.get("PDK_ROOT")
+        if not kit:
+            sys.exit("stab: PDK_ROOT is not set, so the kit's models can't be found")
         (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
         cells = "\n".join((ROOT / "ip" / name).read_text() for name in ("rdo_ota.spice", "rdo_cmfb.spice", "rdo_amp.spice"))
-        top = [".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt", ".options gmin=1e-15",
+        top = [f".lib {kit}/sky130A/libs.tech/combined/sky130.lib.spice tt", ".options gmin=1e-15",
                f".include {ROOT}/ip/rdo_bias.spice", f".include {ROOT}/ip/rdo_refdiv.spice", f".include {ROOT}/ip/rdo_amp.spice"]
 
     # Build the deck from the fixture and the stab deck, less their own includes

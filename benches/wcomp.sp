@@ -1,5 +1,5 @@
 * Window comparator trip points
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../ip/rdo_refdiv.spice
 .include ../ip/rdo_wcomp.spice
 

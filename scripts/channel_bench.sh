@@ -13,6 +13,7 @@ fail() {
 
 # Check the environment
 [ -n "$run_dir" ] || fail "SIGNOFF_DIR is not set"
+[ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set"
 for file in "${SIGNOFF_HEADER:-}" "${SIGNOFF_NETLIST:-}" ip/readout.spice benches/readout_fixture.spice build/rtl/rdo_seq.vvp; do
   [ -f "$file" ] || fail "missing file '$file'"
 done
@@ -22,7 +23,10 @@ case $root in *[A-Z]*) fail "the project path '$root' holds capitals, which d_co
 # Take the top level alone, since the leaf cells come from the netlist
 sed -n '/^\.subckt readout /,/^\.ends/p' ip/readout.spice | sed "s|\$ROOT|$root|g" > "$run_dir/readout_top.spice"
 grep -q '^\.ends' "$run_dir/readout_top.spice" || fail "no readout subcircuit in ip/readout.spice"
-sed 's|^\.include \.\./ip/readout\.spice|.include readout_top.spice|' benches/readout_fixture.spice > "$run_dir/readout_fixture.spice"
+
+# Write the kit path into the fixture copy, so that the run folder's decks name it
+sed -e 's|^\.include \.\./ip/readout\.spice|.include readout_top.spice|' -e "s|\$PDK_ROOT|$PDK_ROOT|g" \
+  benches/readout_fixture.spice > "$run_dir/readout_fixture.spice"
 grep -q '^\.include readout_top\.spice' "$run_dir/readout_fixture.spice" || fail "the fixture does not include the top level"
 
 # Build a run deck from a deck body and extra lines on stdin
