@@ -11,7 +11,7 @@ iref vdd iref 1u
 vref vref_src 0 1.2
 rref vref_src vref 100
 xdiv vref 0 0 vstp vstn vtlp vtln vthp vthn vcm vdd rdo_refdiv
-xbias vdd 0 iref segon vbnc vbna vbnb vbpa vbpb vcasp vcasn ipr rdo_bias
+xbias vdd 0 iref segon prb prr vbnc vbna vbnb vbpa vbpb vcasp vcasn iprn iprp vbst prre ramp_end rdo_bias
 
 * Sensor model
 csp sp inp 1p
@@ -20,7 +20,7 @@ cpp inp 0 0.5p
 cpn inn 0 0.5p
 
 * Amplifier with its loads
-xamp vdd 0 inp inn outp outn vcm rst segon segcon t0 t1 t2 t3 vbna vbnb vbpa vbpb vcasp vcasn ipr rdo_amp
+xamp vdd 0 inp inn outp outn vcm rst segon segcon t0 t1 t2 t3 vbna vbnb vbpa vbpb vcasp vcasn iprn iprp vbst prre rdo_amp
 clp outp 0 2p
 cln outn 0 2p
 
@@ -32,3 +32,7 @@ vt0 t0 0 dc 0
 vt1 t1 0 dc 0
 vt2 t2 0 dc 0
 vt3 t3 0 dc {vdd}
+
+* Pseudo-resistors at their normal value
+vprb prb 0 dc 0
+vprr prr 0 dc 0

@@ -8,7 +8,7 @@
 * Keep the default sparse solver, because KLU breaks .noise
 .options sparse
 
-xamp vdd 0 inp inn outp outn vcm rst segon segcon t0 t1 t2 t3 vbna vbnb vbpa vbpb vcasp vcasn ipr rdo_amp
+xamp vdd 0 inp inn outp outn vcm rst segon segcon t0 t1 t2 t3 vbna vbnb vbpa vbpb vcasp vcasn iprn iprp vbst prre rdo_amp
 
 .control
 

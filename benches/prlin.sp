@@ -14,7 +14,7 @@ vsn sn 0 dc 0
 * Second amplifier on the same bias, with its pins driven
 * Both inputs are held at the rest level of the first amplifier and both outputs
 * swing about VCM, so each pseudo-resistor sees the output swing alone.
-xforced vdd 0 inpf innf outpf outnf vcm rst segon segcon t0 t1 t2 t3 vbna vbnb vbpa vbpb vcasp vcasn ipr rdo_amp
+xforced vdd 0 inpf innf outpf outnf vcm rst segon segcon t0 t1 t2 t3 vbna vbnb vbpa vbpb vcasp vcasn iprn iprp vbst prre rdo_amp
 vrest rest 0 dc 0
 eip inpf_src vcm rest 0 1
 ein innf_src vcm rest 0 1

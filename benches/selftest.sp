@@ -1,47 +1,73 @@
 * Self-test of the whole channel
 .options num_threads=1
-.param tper=10u tfirst=5u ttest=201u
+.param tper=10u trestart=21.005m test_delay=6u
 .csparam vdd={vdd}
-.csparam ttest={ttest}
+.csparam trestart={trestart}
 
 * Supply and silent sensor
 vsup vdd 0 dc 0 pwl(0 0 20u {vdd})
 vsp sp 0 dc 0
 vsn sn 0 dc 0
 
-* Clock during power-up and the test only
-* The gate opens and closes while the clock is low, so every pulse is whole.
-vclkraw clk_raw 0 pulse(0 1 {tfirst} 5n 5n {tper/2} {tper})
-vclkgate clk_gate 0 pwl(0 0 21u 0 21.01u {vdd} 601u {vdd} 601.01u 0)
-bclk clk_src 0 v = v(clk_raw) * v(clk_gate)
+* Clock over power-up and again from after the ramp end to the end of the run
+* Each source gives whole pulses and adds no breakpoints after its last one, so
+* the ramp runs with no clock. The restart lies after the ramp end at slow and
+* 70 C with mismatch, the latest one. A ramp that ends up to 0.25 ms after the
+* restart only delays DONE and the test, which still fit in the run.
+vclkpowerup clk_src clk_restart pulse(0 {vdd} 25u 5n 5n {tper/2} {tper} 38)
+vclkrestart clk_restart 0 pulse(0 {vdd} {trestart} 5n 5n {tper/2} {tper} 90)
 
-* Pins, high mode, test started 4 us before edge 0
+* Pins, high mode
 vrst rstn_src 0 pwl(0 0 50u 0 50.01u {vdd})
 vmode mode_src 0 pwl(0 0 20u {vdd})
-vtest test_src 0 pwl(0 0 {ttest} 0 {ttest+10n} {vdd})
 vtrim0 trim0_src 0 dc 0
 vtrim1 trim1_src 0 dc 0
 vtrim2 trim2_src 0 dc 0
 vtrim3 trim3_src 0 pwl(0 0 20u {vdd})
 
+* Tester, raises TEST 6 us after the first DONE and holds it
+* DONE rises on a clock edge, so the test starts 4 us before edge 0 however
+* late the ramp ends.
+adone [done] [done_seen] tester_in
+.model tester_in adc_bridge in_low={vdd/2} in_high={vdd/2}
+ahigh high tester_high
+.model tester_high d_pullup
+alatch high done_seen null null test_seen null tester_latch
+.model tester_latch d_dff clk_delay={test_delay} ic=0
+atest [test_seen] [test_src] tester_out
+.model tester_out dac_bridge out_low=0 out_high={vdd} t_rise=10n t_fall=10n
+
 .include readout_fixture.spice
 
 .control
-save v(outp) v(outn) v(xdut.vcm) v(pass) v(fail) v(done) v(xdut.cmp_clk) v(xdut.cmp_lo) v(xdut.cmp_hi) v(xdut.ref_swap)
-tran 0.5u 700u 0 2u
+save v(outp) v(outn) v(xdut.vcm) v(pass) v(fail) v(done) v(test) v(xdut.ramp_end) v(xdut.cmp_clk) v(xdut.cmp_lo) v(xdut.cmp_hi) v(xdut.ref_swap)
+tran 0.5u 21.9m 0 20u
 rusage time
 echo "selftest: transient done"
 let half = vdd / 2
 let vd = v(outp) - v(outn)
+
+* Report the ramp end against the clock restart
+let ramp_high = (v(xdut.ramp_end) gt half) * (time gt 400u)
+let ramp_end_ms = 1e3 * vecmin(time + 1 - ramp_high)
+let restart_ms = 1e3 * trestart
+echo "selftest: ramp end at $&ramp_end_ms ms, clock restart at $&restart_ms ms"
+
+* Find the test start, the first sample with TEST high
+let test_high = v(test) gt half
+let ttest = vecmin(time + 1 - test_high)
+let test_ms = 1e3 * ttest
+echo "selftest: TEST rose at $&test_ms ms"
 
 * Check power-up and the end of the test
 meas tran done_up when v(done)=half rise=1
 meas tran done_test when v(done)=half rise=2
 let done_us = done_test * 1e6
 echo "done_us = $&done_us"
-meas tran pass_end find v(pass) at=695u
-meas tran fail_end find v(fail) at=695u
-let pass = (pass_end gt half) * (fail_end lt half) * (done_test gt ttest)
+let verdict_at = ttest + 494u
+meas tran pass_end find v(pass) at=$&verdict_at
+meas tran fail_end find v(fail) at=$&verdict_at
+let pass = (pass_end gt half) * (fail_end lt half) * (done_up lt ttest) * (done_test gt ttest)
 echo "pass = $&pass"
 
 * Sample the output and the judged bits at each strobe
@@ -110,7 +136,9 @@ while k le 4
 end
 
 * Compare the output before the test and 100 us after DONE
-meas tran before avg vd from=190u to=200u
+let before_from = ttest - 11u
+let before_to = ttest - 1u
+meas tran before avg vd from=$&before_from to=$&before_to
 let after_at = done_test + 100u
 meas tran after find vd at=$&after_at
 let out_before_mv = before * 1e3

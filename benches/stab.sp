@@ -10,7 +10,7 @@
 .csparam vdd={vdd}
 .options num_threads=1
 
-xamp vdd 0 inp inn outp outn vcm rst segon segcon t0 t1 t2 t3 vbna vbnb vbpa vbpb vcasp vcasn ipr otap otan cmcd cmcs rdo_amp_loop
+xamp vdd 0 inp inn outp outn vcm rst segon segcon t0 t1 t2 t3 vbna vbnb vbpa vbpb vcasp vcasn iprn iprp vbst prre otap otan cmcd cmcs rdo_amp_loop
 
 * Loop probes
 vprobep outp otap dc 0 ac 0

@@ -9,10 +9,14 @@ vsup vdd 0 dc 0 pwl(0 0 20u {vdd})
 vsp sp 0 dc 0 sin(0 20m 1k 0 0 41.4)
 vsn sn 0 dc 0 sin(0 -20m 1k 0 0 41.4)
 
-* Clock during power-up only
-vclkraw clk_raw 0 pulse(0 1 5u 5n 5n 5u 10u)
-vclkgate clk_gate 0 pwl(0 0 21u 0 21.01u {vdd} 301u {vdd} 301.01u 0)
-bclk clk_src 0 v = v(clk_raw) * v(clk_gate)
+* Clock over power-up and again from after the ramp end to DONE
+* Each source gives whole pulses and adds no breakpoints after its last one, so
+* the ramp runs with no clock. The restart lies after the ramp end at slow and
+* 70 C, the latest one.
+.param trestart=20.005m
+.csparam trestart={trestart}
+vclkpowerup clk_src clk_restart pulse(0 {vdd} 25u 5n 5n 5u 10u 38)
+vclkrestart clk_restart 0 pulse(0 {vdd} {trestart} 5n 5n 5u 10u 30)
 
 * Pins, high mode at the mid trim code
 vrst rstn_src 0 pwl(0 0 50u 0 50.01u {vdd})
@@ -26,10 +30,16 @@ vtrim3 trim3_src 0 pwl(0 0 20u {vdd})
 .include readout_fixture.spice
 
 .control
-save v(outp) v(outn) v(done) v(xdut.amp_rst) v(sp) v(sn)
-tran 1u 3m 0 1u
+save v(outp) v(outn) v(done) v(xdut.amp_rst) v(xdut.ramp_end) v(sp) v(sn)
+tran 1u 22.4m 0 5u
 rusage time
 echo "startsound: transient done"
+
+* Report the ramp end against the clock restart
+let ramp_high = (v(xdut.ramp_end) gt 0.5) * (time gt 400u)
+let ramp_end_ms = 1e3 * vecmin(time + 1 - ramp_high)
+let restart_ms = 1e3 * trestart
+echo "startsound: ramp end at $&ramp_end_ms ms, clock restart at $&restart_ms ms"
 
 * Check the sequencer released the amplifier
 meas tran done_rise when v(done)=0.5 rise=1
@@ -52,6 +62,13 @@ let offset_mv = abs(offset) * 1e3
 let tone_mv = (peak - trough) / 2 * 1e3
 echo "tone_peak_mv = $&tone_mv"
 echo "startup_sound_mv = $&offset_mv"
+
+* Differential output averaged over one period from 1 ms after DONE
+let sound_from = done_rise + 1m
+let sound_to = done_rise + 2m
+meas tran done_offset avg vd from=$&sound_from to=$&sound_to
+let done_offset_mv = abs(done_offset) * 1e3
+echo "done_sound_mv = $&done_offset_mv"
 .endc
 
 .end

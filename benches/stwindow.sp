@@ -1,65 +1,107 @@
 * Self-test window with the step moved from the sensor
 .options num_threads=1
-.param tper=10u tfirst=5u ttest=201u
-.param edge0={ttest+4u}
+.param tper=10u trestart=16.005m test_delay=6u
+.param tlead={tper-test_delay}
 .csparam vdd={vdd}
-.csparam ttest={ttest}
-.csparam edge0={edge0}
+.csparam trestart={trestart}
+.csparam tlead={tlead}
 .csparam tper={tper}
 
 * Supply
 vsup vdd 0 dc 0 pwl(0 0 20u {vdd})
 
-* Sensor steps, each applied 1 us after the plates flip and removed under reset
-* Flips are at edges 9, 14, 23 and 28 and the reset closes at edges 11, 16, 25
-* and 30 of the test. The run deck defines shift1 to shift4, the differential
-* source steps in volts.
-vsp sp 0 dc 0 pwl(0 0
-+ {edge0+9*tper+1u} 0 {edge0+9*tper+1.1u} {shift1/2} {edge0+11*tper+2u} {shift1/2} {edge0+11*tper+2.1u} 0
-+ {edge0+14*tper+1u} 0 {edge0+14*tper+1.1u} {shift2/2} {edge0+16*tper+2u} {shift2/2} {edge0+16*tper+2.1u} 0
-+ {edge0+23*tper+1u} 0 {edge0+23*tper+1.1u} {shift3/2} {edge0+25*tper+2u} {shift3/2} {edge0+25*tper+2.1u} 0
-+ {edge0+28*tper+1u} 0 {edge0+28*tper+1.1u} {shift4/2} {edge0+30*tper+2u} {shift4/2} {edge0+30*tper+2.1u} 0)
-vsn sn 0 dc 0 pwl(0 0
-+ {edge0+9*tper+1u} 0 {edge0+9*tper+1.1u} {-shift1/2} {edge0+11*tper+2u} {-shift1/2} {edge0+11*tper+2.1u} 0
-+ {edge0+14*tper+1u} 0 {edge0+14*tper+1.1u} {-shift2/2} {edge0+16*tper+2u} {-shift2/2} {edge0+16*tper+2.1u} 0
-+ {edge0+23*tper+1u} 0 {edge0+23*tper+1.1u} {-shift3/2} {edge0+25*tper+2u} {-shift3/2} {edge0+25*tper+2.1u} 0
-+ {edge0+28*tper+1u} 0 {edge0+28*tper+1.1u} {-shift4/2} {edge0+30*tper+2u} {-shift4/2} {edge0+30*tper+2.1u} 0)
+* Clock over power-up and again from after the ramp end to the end of the run
+* Each source gives whole pulses and adds no breakpoints after its last one, so
+* the ramp runs with no clock. The restart lies after the ramp end at slow and
+* 0 C, the latest one. A ramp that ends up to 0.25 ms after the restart only
+* delays DONE and the test, which still fit in the run.
+vclkpowerup clk_src clk_restart pulse(0 {vdd} 25u 5n 5n {tper/2} {tper} 38)
+vclkrestart clk_restart 0 pulse(0 {vdd} {trestart} 5n 5n {tper/2} {tper} 90)
 
-* Clock during power-up and the test only
-* The gate opens and closes while the clock is low, so every pulse is whole.
-vclkraw clk_raw 0 pulse(0 1 {tfirst} 5n 5n {tper/2} {tper})
-vclkgate clk_gate 0 pwl(0 0 21u 0 21.01u {vdd} 601u {vdd} 601.01u 0)
-bclk clk_src 0 v = v(clk_raw) * v(clk_gate)
-
-* Pins, high mode, test started 4 us before edge 0
+* Pins, high mode
 vrst rstn_src 0 pwl(0 0 50u 0 50.01u {vdd})
 vmode mode_src 0 pwl(0 0 20u {vdd})
-vtest test_src 0 pwl(0 0 {ttest} 0 {ttest+10n} {vdd})
 vtrim0 trim0_src 0 dc 0
 vtrim1 trim1_src 0 dc 0
 vtrim2 trim2_src 0 dc 0
 vtrim3 trim3_src 0 pwl(0 0 20u {vdd})
 
+* Tester, raises TEST 6 us after the first DONE and holds it
+* DONE rises on a clock edge, so the test starts 4 us before edge 0 however
+* late the ramp ends. Every delay below counts from the first DONE.
+adone [done] [done_seen] tester_in
+.model tester_in adc_bridge in_low={vdd/2} in_high={vdd/2}
+ahigh high tester_high
+.model tester_high d_pullup
+atest high done_seen null null test_seen null test_latch
+.model test_latch d_dff clk_delay={test_delay} ic=0
+atestout [test_seen] [test_src] tester_out
+.model tester_out dac_bridge out_low=0 out_high={vdd} t_rise=10n t_fall=10n
+
+* Sensor steps, each applied 1 us after the plates flip and removed under reset
+* Flips are at edges 9, 14, 23 and 28 and the reset closes at edges 11, 16, 25
+* and 30 of the test. The run deck defines shift1 to shift4, the differential
+* source steps in volts.
+aon1 high done_seen null null on1 null flip1_latch
+.model flip1_latch d_dff clk_delay={test_delay+tlead+9*tper+1u} ic=0
+aoff1 high done_seen null null null off1 reset1_latch
+.model reset1_latch d_dff clk_delay={test_delay+tlead+11*tper+2u} ic=0
+aon2 high done_seen null null on2 null flip2_latch
+.model flip2_latch d_dff clk_delay={test_delay+tlead+14*tper+1u} ic=0
+aoff2 high done_seen null null null off2 reset2_latch
+.model reset2_latch d_dff clk_delay={test_delay+tlead+16*tper+2u} ic=0
+aon3 high done_seen null null on3 null flip3_latch
+.model flip3_latch d_dff clk_delay={test_delay+tlead+23*tper+1u} ic=0
+aoff3 high done_seen null null null off3 reset3_latch
+.model reset3_latch d_dff clk_delay={test_delay+tlead+25*tper+2u} ic=0
+aon4 high done_seen null null on4 null flip4_latch
+.model flip4_latch d_dff clk_delay={test_delay+tlead+28*tper+1u} ic=0
+aoff4 high done_seen null null null off4 reset4_latch
+.model reset4_latch d_dff clk_delay={test_delay+tlead+30*tper+2u} ic=0
+awindow1 [on1 off1] window1 window_and
+awindow2 [on2 off2] window2 window_and
+awindow3 [on3 off3] window3 window_and
+awindow4 [on4 off4] window4 window_and
+.model window_and d_and
+astep [window1 window2 window3 window4] [step1 step2 step3 step4] step_out
+.model step_out dac_bridge out_low=0 out_high=1 t_rise=100n t_fall=100n
+bsp sp 0 v = ({shift1}*v(step1) + {shift2}*v(step2) + {shift3}*v(step3) + {shift4}*v(step4)) / 2
+bsn sn 0 v = -({shift1}*v(step1) + {shift2}*v(step2) + {shift3}*v(step3) + {shift4}*v(step4)) / 2
+
 .include readout_fixture.spice
 
 .control
-save v(outp) v(outn) v(pass) v(fail) v(done) v(xdut.inj_p) v(xdut.cmp_clk) v(xdut.cmp_lo) v(xdut.cmp_hi) v(xdut.ref_swap)
-tran 0.5u 700u 0 2u
+save v(outp) v(outn) v(pass) v(fail) v(done) v(test) v(xdut.ramp_end) v(xdut.inj_p) v(xdut.cmp_clk) v(xdut.cmp_lo) v(xdut.cmp_hi) v(xdut.ref_swap)
+tran 0.5u 16.9m 0 20u
 rusage time
 echo "stwindow: transient done"
 let half = vdd / 2
 let vd = v(outp) - v(outn)
+
+* Report the ramp end against the clock restart
+let ramp_high = (v(xdut.ramp_end) gt half) * (time gt 400u)
+let ramp_end_ms = 1e3 * vecmin(time + 1 - ramp_high)
+let restart_ms = 1e3 * trestart
+echo "stwindow: ramp end at $&ramp_end_ms ms, clock restart at $&restart_ms ms"
+
+* Find the test start, the first sample with TEST high
+let test_high = v(test) gt half
+let ttest = vecmin(time + 1 - test_high)
+let edge0 = ttest + tlead
+let test_ms = 1e3 * ttest
+echo "stwindow: TEST rose at $&test_ms ms"
 
 * Check power-up and the end of the test
 meas tran done_up when v(done)=half rise=1
 meas tran done_test when v(done)=half rise=2
 let done_us = done_test * 1e6
 echo "done_us = $&done_us"
-meas tran pass_end find v(pass) at=695u
-meas tran fail_end find v(fail) at=695u
-let pass = (pass_end gt half) * (fail_end lt half) * (done_test gt ttest)
+let verdict_at = ttest + 494u
+meas tran pass_end find v(pass) at=$&verdict_at
+meas tran fail_end find v(fail) at=$&verdict_at
+let pass = (pass_end gt half) * (fail_end lt half) * (done_up lt ttest) * (done_test gt ttest)
 echo "pass = $&pass"
-let fail_latched = (fail_end gt half) * (pass_end lt half) * (done_test gt ttest)
+let fail_latched = (fail_end gt half) * (pass_end lt half) * (done_up lt ttest) * (done_test gt ttest)
 echo "fail_latched = $&fail_latched"
 
 * Sample the output and the judged bits at each strobe

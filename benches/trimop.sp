@@ -5,7 +5,7 @@
 .csparam vdd={vdd}
 .options num_threads=1
 
-xamp vdd 0 inp inn outp outn vcm rst segon segcon t0 t1 t2 t3 vbna vbnb vbpa vbpb vcasp vcasn ipr rdo_amp
+xamp vdd 0 inp inn outp outn vcm rst segon segcon t0 t1 t2 t3 vbna vbnb vbpa vbpb vcasp vcasn iprn iprp vbst prre rdo_amp
 
 .control
 save outp outn inp inn vcm

@@ -4,7 +4,9 @@ Design review
 The plan of the readout channel was reviewed before design work, against the
 requirements and the plan alone. Each finding below was shown with a failing
 case, and the plan was fixed before the first circuit. A second review of the
-plan added R1 and R2. No limit was eased for any of them.
+plan added R1 and R2. The review of the first landed channel added L1 to L6,
+and the plan of the new DC feedback path that answers L1 and L2 was reviewed in
+turn (P1 onwards). No limit was eased for any of them.
 
 The last column names the bench or run of this project that covers the
 finding. A bench named there is listed in ``signoff/readout.toml``, and a row
@@ -98,17 +100,19 @@ that is not met yet stands in ``signoff/pending``.
      - A test that ends or aborts with charge on Cf leaves up to 400 mV that
        decays over seconds.
      - Every test and abort ends with the injector idle under an AMP_RST
-       pulse, and DONE follows the release.
+       pulse, and DONE follows the release. After power-up DONE follows the
+       end of the pseudo-resistor boost (L2).
      - The sequencer's self-checking testbench (``scripts/logic_bench.sh``)
        checks both endings.
    * - DR11
      - minor
      - With mismatch, a mode change moves the offset by half the segments'
        offset difference (about 16 mV sigma at the output).
-     - The stretch rows are judged without mismatch. The spread over 40
-       samples is recorded by a make target.
-     - ``make modestep-mc`` runs modestep over 40 samples at slow outside
-       CI (``records/modestep-mc.toml``).
+     - The stretch rows are judged without mismatch, and over 40 samples at
+       slow by the locked stretch rows of L3.
+     - Bench ``modestep`` with ``mc_mode_step`` and ``mc_mode_settle``;
+       ``make modestep-mc`` keeps the earlier record
+       (``records/modestep-mc.toml``).
    * - DR12
      - minor
      - Standard-VT transmission gates have a dead band near mid-rail at slow
@@ -120,23 +124,150 @@ that is not met yet stands in ``signoff/pending``.
      - Power-up with a 40 mV peak tone at the sensor (rated output) and the
        reset released at its peak stores -800 mV differential on Cf, clips
        the outputs and decays over 0.1 to 1 s.
-     - Not built yet. A scratch run of rdo_amp at slow showed the case
-       (-389 mV average offset from 2 to 4 ms, ``doc/notes/amp-power-up-in-sound.md``).
-       The rule for the part: after power-up the pseudo-resistor gates are
-       held low and released into the replica's ramp on a signal that the
-       self-test's reset pulses do not touch, and start-up is also judged
-       with the tone present and the reset released at its peak.
-     - Bench ``startsound`` prints the offset at 2 ms (334.5 to 423.5 mV
-       today); pending (``startup-sound``).
+     - Built as L2: after every power-up reset the pseudo-resistors are held
+       low and released along a ramp that the self-test's reset pulses do not
+       touch, and DONE waits for its end.
+     - Bench ``startsound`` with the project row ``startup_sound``
+       (``doc/notes/amp-power-up-in-sound.md``).
    * - R2
      - risks rows
      - A pseudo-resistor whose gate and well are fixed against VCM conducts
        exponentially harder when the output moves 0.2 V, so THD at slow and
        the low-frequency corner at fast fail under a full-scale tone while
        the small-signal rows still pass.
-     - Two halves in series: the input half has its gate set from VCM, the
-       output half has gate and well following the output through its own
-       replica, and the pseudo-resistor must hold at least 1 Tohm over
+     - Two units in series: the input unit has its gate set against VCM, the
+       output unit has gate and well following the output through its own
+       network, and the pseudo-resistor must hold at least 1 Tohm over
        +/-0.2 V of output.
-     - Bench ``prlin`` with the project row ``pr_swing`` (met, 6.5 Tohm
-       or more at every corner).
+     - Bench ``prlin`` with the project row ``pr_swing``.
+   * - L1
+     - blocks rows
+     - At slow 70 C the untrimmed offset over 40 samples reads -571 to
+       +538 mV. The replicas' drain junctions leak a fifth of their 0.5 pA
+       bias, so the pseudo-resistors reach 100 to 500 Tohm, and the input
+       half's diffusions in the VCM well shunt the feedback path with more
+       than its own conductance, so the OTA offset is multiplied by 1 + g R.
+     - One input unit and one output unit per side, shared diffusions on INP
+       and MIDP, and gate networks that run at 41 pA or more, so the path is
+       1 to 10 Tohm at every corner and 1 + g R stays near 2 at 70 C.
+     - Bench ``mc`` with the locked rows ``mc_hot_*`` at slow 70 C, bench
+       ``op`` with the project row ``pr_max`` at 0 and 70 C on every corner,
+       and ``pr_swing`` (``doc/notes/amp-pseudo-resistor-hot.md``).
+   * - L2
+     - risks rows
+     - A boost that lowers the pseudo-resistors after reset was still ramping
+       when DONE rose, so a self-test started at DONE read 382 to 389 mV
+       steps against 399 mV.
+     - The boost ends with a cut 680 edges after PR_BOOST falls, and DONE
+       rises 30 edges after the cut. A TEST rise before DONE is ignored.
+     - Bench ``selftest`` starts its test at DONE; ``startsound`` prints the
+       offset one period after DONE (``done_sound_mv``); the sequencer's
+       testbench checks the power-up edges (``doc/sequencer.md``).
+   * - L3
+     - minor
+     - Over 40 samples at slow the mode-change step spreads from 1.2 to
+       56.5 mV, against 10 mV.
+     - One attempt, the boost riding through the change, cut the step of the
+       worst sample from 15.2 to 1.3 mV in silence but left 123 mV after a
+       full-scale tone, so it was not adopted
+       (``doc/notes/mode-step-mismatch.md``).
+     - The locked stretch rows ``mc_mode_step`` and ``mc_mode_settle`` on
+       bench ``modestep``, 40 samples at slow, in every CI run.
+   * - L4
+     - minor
+     - Three benches name the kit by a fixed path, so a machine with another
+       PDK_ROOT fails before any simulation.
+     - The decks take the kit from ``$PDK_ROOT``, and the channel script
+       writes it into its run decks.
+     - CI on a clean clone. The wcomp and stab benches gave the same figures
+       with PDK_ROOT pointing at a second path to the kit.
+   * - L5
+     - risks rows
+     - The model bench reads Cf from instance sizes and the stab script
+       splits rdo_amp by instance, which a flat extracted netlist lacks.
+     - Open until the core is drawn.
+     - ``signoff/pending`` (``stab-extracted``, ``model-params``).
+   * - L6
+     - risks rows
+     - Thin schematic margins that extraction can eat: the common-mode phase
+       margin, the low-mode supply current and THD at slow 70 C.
+     - Re-run on the extracted core and mend the circuit and layout there.
+     - The locked rows on the extracted core; ``signoff/pending``
+       (``rdo_amp-layout``).
+   * - P1
+     - blocks rows
+     - With the kit's own ``sky130.lib.spice`` at ss and ss_mm (and
+       ``ngbehavior=hsa``), a standard-VT pfet of W=1 and L from 8 to 20 stops
+       ngspice with a negative Pclm, so the gate networks' W=1 follower and
+       diode units could not be simulated there. The models that the sign-off
+       configuration loads did not show it.
+     - The follower and diode are multi-finger devices of W=0.5 fingers
+       (W=4 nf=8, W=5 nf=10).
+     - Every transistor geometry of ``ip/`` elaborated once, outside CI, at tt,
+       ss, ff, sf, fs, tt_mm, ss_mm and ff_mm of that library (35 geometries,
+       no error).
+   * - P2
+     - blocks rows
+     - With ngspice's default gmin the offset gain of the new path is 16 to 25
+       instead of 1 to 5, because gmin across each diffusion is as large as the
+       path's conductance.
+     - Unchanged: the configuration sets gmin to 1e-15 S (DR1).
+     - Bench ``op`` at 1e-15 and 1e-16 at every corner, 27 and 70 C: input
+       levels within 0.3 mV and the path within 0.4 %.
+   * - P3
+     - risks rows
+     - Until the boost has ended the channel high-passes the tone, so its gain at
+       1 kHz is 2 to 25 dB short at 2 ms, and DONE rises 7 to 20 ms after
+       power-up.
+     - None in the circuit. The sweep must pass below the audio band before it
+       stops, or a tone at power-up leaves an offset. The start-up rows are
+       judged in silence, as the specification's rows define them, and you
+       must wait for DONE before you rely on the gain.
+     - Bench ``channel`` (``startup_ms``, ``done_us``).
+   * - P4
+     - risks rows
+     - A cut on a clock count stores the tone as an offset of 22 to 49 mV,
+       because the copies' gate capacitance slows the ramp and the corner is
+       still at hundreds of Hz when it is cut.
+     - The ramp ends on a detector that compares eight ramp-diode copies with one
+       41 pA unit, so the cut comes at the same boost ratio at every corner and
+       temperature, whatever the time. CLK may stop while the ramp runs.
+     - Bench ``startsound`` (``startup_sound`` row, ``done_sound_mv``
+       printed).
+   * - P5
+     - risks rows
+     - The copies' drain junctions and switches leak 18 to 37 pA into each
+       41 pA node at fast 70 C, which lowers the path below 1 Tohm.
+     - One drain-side switch of L=1 for each group of copies, so the copies'
+       junctions leave the node when the ramp has ended.
+     - Rows ``pr_max`` and ``pr_swing``.
+   * - P6
+     - risks rows
+     - At 70 C the junction conductance is 1.64 pS for each um of sidewall, so
+       the offset gain is about 5, not 2 to 3, leaving about 2.4 mV sigma of OTA
+       offset for 30 mV over 40 samples.
+     - None needed: the OTA offset sigma is about 1.3 mV at slow.
+     - Locked rows ``mc_hot_offset_hi`` and ``mc_hot_offset_lo``.
+   * - P7
+     - minor
+     - At slow 0 C and 1.5 V the output network's first node sits at 0.145 V, so
+       at the negative output peak its sink saturates and the gate line follows
+       only 253 of 399 mVpp.
+     - None. The unit that loses its gate drive there is the one that does not
+       limit, so the path stays bounded.
+     - Rows ``thd_hi`` and ``thd_lo`` at slow 0 C and ``pr_swing``.
+   * - P8
+     - minor
+     - A tester that holds TEST high from power-up never gets a test.
+     - As designed: TEST must be seen low after power-up before a rise starts a
+       test, so a pin held high never starts one (``doc/sequencer.md``). The
+       whole-channel benches raise TEST when DONE rises.
+     - The sequencer's testbench.
+   * - P9
+     - minor
+     - ``.noise`` gives the path about 32 times less current noise than 4kT/R at
+       zero bias, so noise_hi leaves out the pseudo-resistors.
+     - Their noise is added by hand: 4kT/R at the lowest path resistance of the
+       corners (2.5 Tohm at fast) adds about 1 uVrms to the input, which moves
+       noise_hi at fast from 8.65 to about 8.7 uVrms.
+     - ``doc/notes/noise-pseudo-resistor.md``.

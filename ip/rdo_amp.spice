@@ -1,7 +1,7 @@
 * Charge amplifier core
 .include rdo_ota.spice
 .include rdo_cmfb.spice
-.subckt rdo_amp VDD VSS INP INN OUTP OUTN VCM RST SEG_ON SEG_CON TRIM0 TRIM1 TRIM2 TRIM3 VBNA VBNB VBPA VBPB VCASP VCASN IPR
+.subckt rdo_amp VDD VSS INP INN OUTP OUTN VCM RST SEG_ON SEG_CON TRIM0 TRIM1 TRIM2 TRIM3 VBNA VBNB VBPA VBPB VCASP VCASN IPRN IPRP VBST PRR
 
 * Segments and CMFB
 XOTAA VDD VSS INP INN OUTP OUTN CMC VBNA VBPA VCASP VCASN VDD rdo_ota
@@ -25,41 +25,67 @@ XIT3N TB3 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.
 XIT3P TB3 TRIM3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum logic
 
 * Reset switches
-* The wells sit at VCM, so no junction on the input node is reverse-biased.
-XRSP INP RSTB OUTN VCM sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum diffusion on the input node, lvt passes VCM
-XRSN INN RSTB OUTP VCM sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum diffusion on the input node, lvt passes VCM
+* Standard-VT, so each can share its input diffusion with the pseudo-resistor
+* beside it in one VCM well. The input node then has one short diffusion.
+XRSP INP RSTB OUTN VCM sky130_fd_pr__pfet_01v8 W=0.5 L=0.5 nf=1 ad=0.07 as=0.145 pd=0.78 ps=1.58 $ input diffusion shared with XPAP
+XRSN INN RSTB OUTP VCM sky130_fd_pr__pfet_01v8 W=0.5 L=0.5 nf=1 ad=0.07 as=0.145 pd=0.78 ps=1.58 $ input diffusion shared with XPAN
 
 * Pseudo-resistors
-* Two halves in series: the input half has its gate set from VCM and the output half
-* has gate and well following the output, so each half limits the current in one
-* direction and the resistance stays above its small-signal value at full swing.
-* They are standard-VT, because an lvt pfet at fast 70 C passes more than the
-* replica current with no gate drive at all. Replica and halves share one unit, so
-* the ratio of 128 holds at every corner.
-XPAP1 INP GA PAP1 VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ four units in series
-XPAP2 PAP1 GA PAP2 VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
-XPAP3 PAP2 GA PAP3 VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
-XPAP4 PAP3 GA MIDP VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
-XPBP1 MIDP GBN PBP1 OUTN sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ four units in series
-XPBP2 PBP1 GBN PBP2 OUTN sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
-XPBP3 PBP2 GBN PBP3 OUTN sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
-XPBP4 PBP3 GBN OUTN OUTN sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
-XPAN1 INN GA PAN1 VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ four units in series
-XPAN2 PAN1 GA PAN2 VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
-XPAN3 PAN2 GA PAN3 VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
-XPAN4 PAN3 GA MIDN VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
-XPBN1 MIDN GBP PBN1 OUTP sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ four units in series
-XPBN2 PBN1 GBP PBN2 OUTP sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
-XPBN3 PBN2 GBP PBN3 OUTP sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
-XPBN4 PBN3 GBP OUTP OUTP sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
+* Two units in series: the input unit sits in a VCM well with its gate from GA, the
+* output unit sits in the output's well with its gate from the output's own network.
+* Each limits the current in one direction. Every junction on the input side sits at
+* zero bias, and the only diffusions on INP and MIDP are shared ones.
+* The input unit is short because its drain-source capacitance couples the clipped
+* swing of MIDP into INP, which sets the third harmonic at 70 C.
+XPAP INP GA MIDP VCM sky130_fd_pr__pfet_01v8 W=0.5 L=10 nf=1 ad=0.07 as=0.07 pd=0.78 ps=0.78 $ both diffusions shared
+XDAP VCM VDD MIDP VCM sky130_fd_pr__pfet_01v8 W=0.5 L=10 nf=1 ad=0.145 as=0.07 pd=1.58 ps=0.78 $ dummy, closes the MIDP diffusion
+XPBP MIDP GBN OUTN OUTN sky130_fd_pr__pfet_01v8 W=0.5 L=10 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ output unit
+XPAN INN GA MIDN VCM sky130_fd_pr__pfet_01v8 W=0.5 L=10 nf=1 ad=0.07 as=0.07 pd=0.78 ps=0.78 $ both diffusions shared
+XDAN VCM VDD MIDN VCM sky130_fd_pr__pfet_01v8 W=0.5 L=10 nf=1 ad=0.145 as=0.07 pd=1.58 ps=0.78 $ dummy, closes the MIDN diffusion
+XPBN MIDN GBP OUTP OUTP sky130_fd_pr__pfet_01v8 W=0.5 L=10 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ output unit
 
-* Pseudo-resistor replicas
-XRA VCM GA GA VCM sky130_fd_pr__pfet_01v8 W=16 L=20 nf=32 ad=2.39 as=2.39 pd=17.88 ps=17.88 $ 32 units in parallel
-XRBN OUTN GBN GBN OUTN sky130_fd_pr__pfet_01v8 W=16 L=20 nf=32 ad=2.39 as=2.39 pd=17.88 ps=17.88 $ 32 units, follows OUTN
-XRBP OUTP GBP GBP OUTP sky130_fd_pr__pfet_01v8 W=16 L=20 nf=32 ad=2.39 as=2.39 pd=17.88 ps=17.88 $ 32 units, follows OUTP
-XIA GA IPR VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit copy of the IPR line
-XIBN GBN IPR VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit copy of the IPR line
-XIBP GBP IPR VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit copy of the IPR line
+* Pseudo-resistor gate, input side
+* A replica of eight pseudo-resistor units at I1 gives GA1. A follower at Ia and a
+* diode at Ib shift it up by about n Vt ln(Ia/Ib), so each unit carries tens of fA
+* while every device here runs at 41 pA or more, far above the junction leakage at
+* 70 C. The boost copies add current at I1 and at Ib, so the unit's current rises
+* with the square of the ramp current. Each group of copies reaches its node through
+* a switch, so their drain junctions leave the node once the ramp has ended.
+XGA1 GA1 GA1 VCM VCM sky130_fd_pr__pfet_01v8 W=4 L=10 nf=8 ad=0.58 as=0.58 pd=4.7 ps=4.7 $ eight fingers of the pseudo-resistor unit, at I1
+XGA1S GA1 IPRN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ I1, one unit of the 41 pA line
+XGA3S XA IPRP VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ Ia, one unit of the 3 nA line
+XGA3 VSS GA1 XA XA sky130_fd_pr__pfet_01v8 W=4 L=20 nf=8 ad=0.58 as=0.58 pd=5.8 ps=5.8 $ follower, eight fingers keep it in weak inversion at Ia
+XGA4 GA GA XA XA sky130_fd_pr__pfet_01v8 W=5 L=20 nf=10 ad=0.73 as=0.73 pd=7.3 ps=7.3 $ diode of ten follower fingers
+XGA4S GA IPRN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ Ib, one unit
+XGAB1 BA1 VBST VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=2 nf=48 ad=3.6 as=3.6 pd=39.5 ps=39.5 $ boost at I1, 48 copies of the ramp diode
+XGAW1 GA1 PRR BA1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cut switch on the drain side, so the copies' junctions leave the node
+XGAB2 BA2 VBST VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=2 nf=48 ad=3.6 as=3.6 pd=39.5 ps=39.5 $ boost at Ib, 48 copies of the ramp diode
+XGAW2 GA PRR BA2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cut switch on the drain side, so the copies' junctions leave the node
+
+* Pseudo-resistor gate, OUTN side
+* The same network rides on OUTN, so the output unit's gate follows its source.
+XGBN1 GBN1 GBN1 OUTN OUTN sky130_fd_pr__pfet_01v8 W=4 L=10 nf=8 ad=0.58 as=0.58 pd=4.7 ps=4.7 $ eight fingers of the pseudo-resistor unit, at I1
+XGBN1S GBN1 IPRN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ I1, one unit of the 41 pA line
+XGBN3S XBN IPRP VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ Ia, one unit of the 3 nA line
+XGBN3 VSS GBN1 XBN XBN sky130_fd_pr__pfet_01v8 W=4 L=20 nf=8 ad=0.58 as=0.58 pd=5.8 ps=5.8 $ follower, eight fingers keep it in weak inversion at Ia
+XGBN4 GBN GBN XBN XBN sky130_fd_pr__pfet_01v8 W=5 L=20 nf=10 ad=0.73 as=0.73 pd=7.3 ps=7.3 $ diode of ten follower fingers
+XGBN4S GBN IPRN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ Ib, one unit
+XGBNB1 BBN1 VBST VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=2 nf=48 ad=3.6 as=3.6 pd=39.5 ps=39.5 $ boost at I1, 48 copies of the ramp diode
+XGBNW1 GBN1 PRR BBN1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cut switch on the drain side, so the copies' junctions leave the node
+XGBNB2 BBN2 VBST VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=2 nf=48 ad=3.6 as=3.6 pd=39.5 ps=39.5 $ boost at Ib, 48 copies of the ramp diode
+XGBNW2 GBN PRR BBN2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cut switch on the drain side, so the copies' junctions leave the node
+
+* Pseudo-resistor gate, OUTP side
+XGBP1 GBP1 GBP1 OUTP OUTP sky130_fd_pr__pfet_01v8 W=4 L=10 nf=8 ad=0.58 as=0.58 pd=4.7 ps=4.7 $ eight fingers of the pseudo-resistor unit, at I1
+XGBP1S GBP1 IPRN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ I1, one unit of the 41 pA line
+XGBP3S XBP IPRP VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ Ia, one unit of the 3 nA line
+XGBP3 VSS GBP1 XBP XBP sky130_fd_pr__pfet_01v8 W=4 L=20 nf=8 ad=0.58 as=0.58 pd=5.8 ps=5.8 $ follower, eight fingers keep it in weak inversion at Ia
+XGBP4 GBP GBP XBP XBP sky130_fd_pr__pfet_01v8 W=5 L=20 nf=10 ad=0.73 as=0.73 pd=7.3 ps=7.3 $ diode of ten follower fingers
+XGBP4S GBP IPRN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ Ib, one unit
+XGBPB1 BBP1 VBST VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=2 nf=48 ad=3.6 as=3.6 pd=39.5 ps=39.5 $ boost at I1, 48 copies of the ramp diode
+XGBPW1 GBP1 PRR BBP1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cut switch on the drain side, so the copies' junctions leave the node
+XGBPB2 BBP2 VBST VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=2 nf=48 ad=3.6 as=3.6 pd=39.5 ps=39.5 $ boost at Ib, 48 copies of the ramp diode
+XGBPW2 GBP PRR BBP2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cut switch on the drain side, so the copies' junctions leave the node
 
 * Trim array, INP side
 XCP0A INP T0P VSS sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield $ 0.8 fF, three make the 2.35 fF bit

@@ -1,5 +1,5 @@
 * Bias distribution
-.subckt rdo_bias VDD VSS IREF SEG_ON VBNC VBNA VBNB VBPA VBPB VCASP VCASN IPR
+.subckt rdo_bias VDD VSS IREF SEG_ON PRB PRR VBNC VBNA VBNB VBPA VBPB VCASP VCASN IPRN IPRP VBST PRRE RAMP_END
 
 * Master diode
 XMN0 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit cell of every n mirror, 1 uA
@@ -31,16 +31,16 @@ XRCN SCN VSS VSS sky130_fd_pr__res_high_po W=0.35 L=185 $ 200 kohm adds the sink
 * Pseudo-resistor line
 * Every stage below 25 nA divides by 8 or 10 with identical W=0.5 L=20 standard-VT units, the narrowest that model at every corner, because
 * subthreshold mirrors of unequal geometry are off by up to 25 times.
-XMN7 NR1 IREF VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ 25 nA, strong-inversion ratio to the unit
-XMPR11 NR1 NR1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ diode of 8 units
-XMPR12 NR1 NR1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
-XMPR13 NR1 NR1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
-XMPR14 NR1 NR1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
-XMPR15 NR1 NR1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
-XMPR16 NR1 NR1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
-XMPR17 NR1 NR1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
-XMPR18 NR1 NR1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
-XMPR1C NR2 NR1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ 2.6 nA
+XMN7 IPRP IREF VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ 25 nA, strong-inversion ratio to the unit
+XMPR11 IPRP IPRP VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ diode of 8 units
+XMPR12 IPRP IPRP VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
+XMPR13 IPRP IPRP VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
+XMPR14 IPRP IPRP VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
+XMPR15 IPRP IPRP VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
+XMPR16 IPRP IPRP VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
+XMPR17 IPRP IPRP VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
+XMPR18 IPRP IPRP VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
+XMPR1C NR2 IPRP VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ 2.6 nA
 XMNR21 NR2 NR2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ diode of 8 units
 XMNR22 NR2 NR2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
 XMNR23 NR2 NR2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
@@ -58,28 +58,46 @@ XMPR35 NR3 NR3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 p
 XMPR36 NR3 NR3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
 XMPR37 NR3 NR3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
 XMPR38 NR3 NR3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
-XMPR3C NR4 NR3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ 41 pA
-XMNR41 NR4 NR4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ diode of 8 units
-XMNR42 NR4 NR4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
-XMNR43 NR4 NR4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
-XMNR44 NR4 NR4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
-XMNR45 NR4 NR4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
-XMNR46 NR4 NR4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
-XMNR47 NR4 NR4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
-XMNR48 NR4 NR4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
-XMNR4C NR5 NR4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ 5 pA
-XMPR51 NR5 NR5 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ diode of 10 units
-XMPR52 NR5 NR5 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
-XMPR53 NR5 NR5 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
-XMPR54 NR5 NR5 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
-XMPR55 NR5 NR5 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
-XMPR56 NR5 NR5 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
-XMPR57 NR5 NR5 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
-XMPR58 NR5 NR5 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
-XMPR59 NR5 NR5 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
-XMPR510 NR5 NR5 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
-XMPR5C IPR NR5 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ 0.5 pA
-XMNR6 IPR IPR VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ diode of one unit, each unit copy takes 0.5 pA
+XMPR3C IPRN NR3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ 41 pA
+XMNR41 IPRN IPRN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ one-unit diode, each unit copy takes 41 pA
+
+* Pseudo-resistor boost ramp
+* PRB charges the ramp capacitor to the diode's level at 6 nA. When PRB falls, the
+* diode discharges it, so its current falls as C n Vt / t and the boost copies in
+* rdo_amp carry 48 times that.
+XRPI PRBB PRB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum logic
+XRNI PRBB PRB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
+XRPC RPRE IPRP VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ 6 nA charge, two units of the 3 nA line
+XRPD RPRE IPRP VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
+XRPS VBST PRBB RPRE VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ charge switch, long so its leakage at 70 C stays below the ramp current
+XRD VBST VBST VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ramp diode, one finger of the boost copies
+XRC VBST VSS sky130_fd_pr__cap_mim_m3_1 W=21 L=21 $ 1 pF, with 48 copies sets a ramp charge near 2 pC
+XRCT VBST PRREB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cut, long for the same reason
+
+* Ramp end
+* Four diode copies against one 41 pA unit end the ramp when the diode current falls
+* below 10 pA. The boost is then the same multiple of I1 at every corner, whatever
+* the time, so the offset that the cut leaves does not depend on the corner.
+XRDC RDET VBST VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=8 ad=0.65 as=0.65 pd=7.1 ps=7.1 $ eight fingers of the ramp diode
+XRDR RDET NR3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ 41 pA, one unit of the NR3 line
+XRE1P RDETB RDET VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum logic
+XRE1N RDETB RDET VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
+XRE2P RAMP_END RDETB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum logic
+XRE2N RAMP_END RDETB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
+
+* Ramp enable
+* PRRE = PRB or (PRR and not RAMP_END). PRB overrides the detector, which reads the
+* empty capacitor as an ended ramp until the charge has risen.
+XRG1P RGX PRR VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum logic
+XRG2P RGX RDETB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum logic
+XRG1N RGX PRR RGM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
+XRG2N RGM RDETB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
+XRG3P PRRE RGX VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum logic
+XRG4P PRRE PRBB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum logic
+XRG3N PRRE RGX RGN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
+XRG4N RGN PRBB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
+XRG5P PRREB PRRE VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum logic
+XRG5N PRREB PRRE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
 
 * Segment B lines
 XINVN SEGB SEG_ON VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic

@@ -6,9 +6,11 @@ iref vdd iref 1u
 vref vref_src 0 1.2
 rref vref_src vref 100
 xdiv vref 0 0 vstp vstn vtlp vtln vthp vthn vcm vdd rdo_refdiv
-xbias vdd 0 iref seg vbnc vbna vbnb vbpa vbpb vcasp vcasn ipr rdo_bias
-xamp vdd 0 inp inn outp outn vcm 0 seg seg 0 0 0 vdd vbna vbnb vbpa vbpb vcasp vcasn ipr rdo_amp
+xbias vdd 0 iref seg prb prr vbnc vbna vbnb vbpa vbpb vcasp vcasn iprn iprp vbst prre ramp_end rdo_bias
+xamp vdd 0 inp inn outp outn vcm 0 seg seg 0 0 0 vdd vbna vbnb vbpa vbpb vcasp vcasn iprn iprp vbst prre rdo_amp
 vseg seg 0 dc {vdd}
+vprb prb 0 dc 0
+vprr prr 0 dc 0
 vsp sp 0 dc 0 ac 0.5
 vsn sn 0 dc 0 ac -0.5
 csp sp inp 1p

@@ -9,6 +9,7 @@ module rdo_seq (
     input  logic [3:0] TRIM,
     input  logic       CMP_LO,
     input  logic       CMP_HI,
+    input  logic       RAMP_END,
     output logic       AMP_RST,
     output logic       SEG_ON,
     output logic       SEG_CON,
@@ -20,7 +21,9 @@ module rdo_seq (
     output logic       REF_SWAP,
     output logic       PASS,
     output logic       FAIL,
-    output logic       DONE
+    output logic       DONE,
+    output logic       PR_BOOST,
+    output logic       PR_RAMP
 );
 
   localparam logic [3:0] TRIM_MID = 4'd8;
@@ -28,6 +31,16 @@ module rdo_seq (
   // Cycle counts of the power-up and the closing reset pulse
   localparam logic [5:0] POWER_UP_RELEASE = 6'd6;
   localparam logic [5:0] FINISH_RELEASE = 6'd5;
+
+  // Pseudo-resistor ramp at power-up, counted from the AMP_RST release
+  // The ramp ends on RAMP_END from the analog core, or at RAMP_LIMIT edges if that
+  // never comes, so CLK may stop while the ramp runs.
+  localparam int BOOST_HOLD = 10;
+  localparam int RAMP_LIMIT = 2500;
+  localparam int RAMP_SETTLE = 10;
+
+  // Widen the cycle counter to reach RAMP_LIMIT, because it also times the ramp
+  localparam int CYCLE_BITS = $clog2(RAMP_LIMIT + 1);
 
   // Test cycles, counted from the edge that starts the test
   localparam logic [5:0] HIGH_POS_RELEASE = 6'd6;
@@ -45,7 +58,7 @@ module rdo_seq (
   } phase_t;
 
   phase_t     phase;
-  logic [5:0] cycle;
+  logic [CYCLE_BITS-1:0] cycle, ramp_edge;
   logic       reset_meta, reset_n;
   logic       mode_meta, mode_sync;
   logic       test_meta, test_sync, test_armed;
@@ -53,7 +66,9 @@ module rdo_seq (
   logic       force_mode, test_high, test_mode, seg_hold, steps_ok;
   logic       mode_target, mode_settled, abort;
   logic       release_cycle, swap_cycle, strobe_cycle, sample_cycle;
-  logic       sample_ok;
+  logic       sample_ok, power_up_release;
+  logic       ramp_meta, ramp_sync, ramp_cut;
+  logic [$clog2(RAMP_SETTLE + 1)-1:0] settle;
 
   // Release reset on a clock edge, assert it at once
   always_ff @(posedge CLK or negedge RST_N) begin
@@ -67,6 +82,8 @@ module rdo_seq (
   end
 
   // Synchronise the pins
+  // RAMP_END is dropped while PR_BOOST is high, because samples of the empty capacitor
+  // would otherwise still be in the synchroniser when the boost ends and cut the ramp at once.
   always_ff @(posedge CLK or negedge reset_n) begin
     if (!reset_n) begin
       mode_meta <= 1'b0;
@@ -75,6 +92,8 @@ module rdo_seq (
       test_sync <= 1'b0;
       trim_meta <= TRIM_MID;
       trim_sync <= TRIM_MID;
+      ramp_meta <= 1'b0;
+      ramp_sync <= 1'b0;
     end else begin
       mode_meta <= MODE;
       mode_sync <= mode_meta;
@@ -82,6 +101,8 @@ module rdo_seq (
       test_sync <= test_meta;
       trim_meta <= TRIM;
       trim_sync <= trim_meta;
+      ramp_meta <= RAMP_END && !PR_BOOST;
+      ramp_sync <= ramp_meta;
     end
   end
 
@@ -146,6 +167,13 @@ module rdo_seq (
     endcase
   end
 
+  // Count the ramp edges from the release, which is edge 0 of the ramp
+  assign power_up_release = AMP_RST && cycle >= POWER_UP_RELEASE && mode_settled;
+  assign ramp_edge        = AMP_RST ? '0 : cycle;
+
+  // The detector reads the empty capacitor as an ended ramp, so it counts only once the boost has fallen
+  assign ramp_cut = !PR_BOOST && (ramp_sync || ramp_edge >= RAMP_LIMIT);
+
   // Both comparators read inverted while the thresholds are swapped
   assign sample_ok = (CMP_LO ^ REF_SWAP) && (CMP_HI ^ REF_SWAP);
 
@@ -163,6 +191,9 @@ module rdo_seq (
       PASS       <= 1'b0;
       FAIL       <= 1'b0;
       DONE       <= 1'b0;
+      PR_BOOST   <= 1'b1;
+      PR_RAMP    <= 1'b1;
+      settle     <= '0;
       force_mode <= 1'b0;
       test_high  <= 1'b0;
       test_mode  <= 1'b0;
@@ -174,12 +205,24 @@ module rdo_seq (
 
       case (phase)
         POWER_UP: begin
-          if (cycle != '1) cycle <= cycle + 6'd1;
-          if (AMP_RST) begin
-            if (cycle >= POWER_UP_RELEASE && mode_settled) AMP_RST <= 1'b0;
-          end else begin
-            DONE  <= 1'b1;
-            phase <= IDLE;
+          if (cycle != '1) cycle <= cycle + 1'b1;
+          if (power_up_release) begin
+            AMP_RST <= 1'b0;
+            cycle   <= CYCLE_BITS'(1);
+          end
+
+          // Hold the boost, cut the ramp, then settle
+          if (power_up_release || !AMP_RST) begin
+            if (ramp_edge >= BOOST_HOLD) PR_BOOST <= 1'b0;
+            if (ramp_cut) PR_RAMP <= 1'b0;
+            // Raise DONE on the RAMP_SETTLE-th edge after the cut
+            if (!PR_RAMP) begin
+              if (settle != RAMP_SETTLE - 1) settle <= settle + 1'b1;
+              else begin
+                DONE  <= 1'b1;
+                phase <= IDLE;
+              end
+            end
           end
         end
 
@@ -188,7 +231,7 @@ module rdo_seq (
             phase      <= SELF_TEST;
             test_armed <= 1'b0;
             test_mode  <= mode_sync;
-            cycle      <= 6'd1;
+            cycle      <= CYCLE_BITS'(1);
             DONE       <= 1'b0;
             PASS       <= 1'b0;
             FAIL       <= 1'b0;
@@ -204,13 +247,13 @@ module rdo_seq (
         end
 
         SELF_TEST: begin
-          cycle <= cycle + 6'd1;
+          cycle <= cycle + 1'b1;
           if (abort || cycle == LAST_SAMPLE) begin
             // End or abort with the injector idle under reset, so no step is left on Cf
             if (abort) steps_ok <= 1'b0;
             else steps_ok <= steps_ok && sample_ok;
             phase      <= FINISH;
-            cycle      <= 6'd1;
+            cycle      <= CYCLE_BITS'(1);
             AMP_RST    <= 1'b1;
             INJ_P      <= 1'b0;
             INJ_N      <= 1'b0;
@@ -242,7 +285,7 @@ module rdo_seq (
         end
 
         FINISH: begin
-          if (cycle != '1) cycle <= cycle + 6'd1;
+          if (cycle != '1) cycle <= cycle + 1'b1;
           if (AMP_RST) begin
             if (cycle >= FINISH_RELEASE && mode_settled) AMP_RST <= 1'b0;
           end else begin

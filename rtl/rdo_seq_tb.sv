@@ -16,6 +16,21 @@ module rdo_seq_tb;
   // The preamps are taken as settled this long after CMP_EN
   localparam int PREAMP_SETTLE_NS = 40_000;
 
+  // Power-up edges, counted from the rise of RST_N
+  localparam int RELEASE_EDGE = 8;
+  localparam int BOOST_EDGE = 18;
+  localparam int LIMIT_EDGE = 2508;
+  localparam int SETTLE_EDGES = 10;
+
+  // Ramp lengths from the fall of PR_BOOST to the rise of RAMP_END
+  // Each lies half a period off the edges, so no rise of RAMP_END races a CLK edge.
+  localparam int RAMP_TYPICAL_NS = 7_005_000;
+  localparam int RAMP_LONG_NS = 20_005_000;
+  localparam int NEVER = 0;
+
+  // Detector charge time after the rise of PR_BOOST
+  localparam int CHARGE_NS = 50_000;
+
   logic       CLK = 1'b0;
   logic       RST_N = 1'b0;
   logic       MODE = 1'b0;
@@ -23,8 +38,9 @@ module rdo_seq_tb;
   logic [3:0] TRIM = 4'd3;
   logic       CMP_LO = 1'b0;
   logic       CMP_HI = 1'b0;
+  logic       RAMP_END = 1'b1;
   logic       AMP_RST, SEG_ON, SEG_CON, INJ_P, INJ_N, CMP_CLK, CMP_EN, REF_SWAP;
-  logic       PASS, FAIL, DONE;
+  logic       PASS, FAIL, DONE, PR_BOOST, PR_RAMP;
   logic [3:0] TRIM_EFF;
 
   rdo_seq dut (.*);
@@ -88,12 +104,59 @@ module rdo_seq_tb;
     CMP_HI = 1'bx;
   end
 
+  // Ramp detector model
+  // The detector reads the empty ramp capacitor as an ended ramp, so RAMP_END is high from the
+  // rise of PR_BOOST until the capacitor has charged. A stale run is dropped by its number.
+  int ramp_ns = RAMP_TYPICAL_NS;
+  int charge_ns = CHARGE_NS;
+  int charge_run = 0, ramp_run = 0;
+
+  task automatic charge_capacitor(input int run);
+    RAMP_END = 1'b1;
+    #(charge_ns);
+    if (run == charge_run) RAMP_END = 1'b0;
+  endtask
+
+  task automatic end_ramp(input int run);
+    #(ramp_ns);
+    if (run == ramp_run) RAMP_END = 1'b1;
+  endtask
+
+  always @(PR_BOOST) begin
+    ramp_run = ramp_run + 1;
+    if (PR_BOOST === 1'b1) begin
+      charge_run = charge_run + 1;
+      fork
+        charge_capacitor(charge_run);
+      join_none
+    end else if (PR_BOOST === 1'b0 && ramp_ns != NEVER) begin
+      fork
+        end_ramp(ramp_run);
+      join_none
+    end
+  end
+
+  // End the charge half a period after an edge of a power-up from release_reset
+  // release_reset drops RST_N on a falling CLK edge and releases it three periods later.
+  function automatic int charge_after(input int index);
+    return (index + 4) * PERIOD;
+  endfunction
+
+  // PR_RAMP falls two edges after the first edge that sees RAMP_END high
+  function automatic int cut_edge(input int delay_ns);
+    return BOOST_EDGE + delay_ns / PERIOD + 3;
+  endfunction
+
+  logic [16:0] output_state;
+  assign output_state = {AMP_RST, SEG_ON, SEG_CON, TRIM_EFF, INJ_P, INJ_N, CMP_CLK, CMP_EN, REF_SWAP, PASS, FAIL,
+                         DONE, PR_BOOST, PR_RAMP};
+
   // Record output changes as edge numbers from the rise of TEST
   int    base = 0;
   bit    tracing = 1'b0;
   string trace_amp_rst, trace_seg_on, trace_seg_con, trace_inj_p, trace_inj_n;
   string trace_cmp_clk, trace_cmp_en, trace_ref_swap, trace_pass, trace_fail;
-  string trace_done, trace_trim;
+  string trace_done, trace_trim, trace_pr_boost, trace_pr_ramp;
 
 `define TRACE(signal, text) \
   always @(signal) if (tracing) text = {text, $sformatf(" %0d%s", edge_count - base, signal ? "+" : "-")};
@@ -109,6 +172,8 @@ module rdo_seq_tb;
   `TRACE(PASS, trace_pass)
   `TRACE(FAIL, trace_fail)
   `TRACE(DONE, trace_done)
+  `TRACE(PR_BOOST, trace_pr_boost)
+  `TRACE(PR_RAMP, trace_pr_ramp)
 
   always @(TRIM_EFF) if (tracing) trace_trim = {trace_trim, $sformatf(" %0d=%0d", edge_count - base, TRIM_EFF)};
 
@@ -126,6 +191,8 @@ module rdo_seq_tb;
     trace_fail     = "";
     trace_done     = "";
     trace_trim     = "";
+    trace_pr_boost = "";
+    trace_pr_ramp  = "";
     tracing        = 1'b1;
   endtask
 
@@ -151,6 +218,8 @@ module rdo_seq_tb;
       check(!(SEG_CON && !SEG_ON), "SEG_CON is on with SEG_ON off");
       check(!(INJ_P && INJ_N), "both injector controls are on");
       check(!CMP_CLK || CMP_EN, "CMP_CLK is on with the preamps off");
+      check(!PR_BOOST || PR_RAMP, "PR_BOOST is on with PR_RAMP off");
+      check(!CMP_EN || !PR_RAMP, "preamps on during the pseudo-resistor ramp");
 
       // One segment control at a time, two cycles apart, except under RST_N
       if (SEG_ON != last_seg_on || SEG_CON != last_seg_con) begin
@@ -198,9 +267,14 @@ module rdo_seq_tb;
     last_seg_con = SEG_CON;
   end
 
+  // The boost and the ramp come back only with RST_N
+  always @(posedge PR_BOOST) check(!RST_N, "PR_BOOST rose with RST_N high");
+  always @(posedge PR_RAMP) check(!RST_N, "PR_RAMP rose with RST_N high");
+
   // DONE only after a reset pulse that began after the last injection
   always @(posedge DONE) begin
     #1;
+    check(!PR_BOOST && !PR_RAMP, "DONE before the ramp cut");
     check(!INJ_P && !INJ_N, "DONE with the injector away from idle");
     check(!AMP_RST, "DONE under reset");
     check(amp_rise_time > swap_time, "no reset pulse after the last injection");
@@ -230,22 +304,39 @@ module rdo_seq_tb;
     check(DONE, "DONE never rose");
   endtask
 
-  // Release RST_N and check the power-up timing
-  task automatic power_up(input logic mode, input logic [3:0] trim);
+  // Hold RST_N low for three edges, then release it with the trace started
+  task automatic release_reset(input logic mode, input logic [3:0] trim);
     @(negedge CLK);
     RST_N = 1'b0;
     MODE  = mode;
     TRIM  = trim;
     #1;
-    check(AMP_RST && !INJ_P && !INJ_N && !CMP_EN && !CMP_CLK && !DONE && !PASS && !FAIL,
+    check(AMP_RST && PR_BOOST && PR_RAMP && !INJ_P && !INJ_N && !CMP_EN && !CMP_CLK && !DONE && !PASS && !FAIL,
           "outputs not at their reset levels");
     after_edges(3);
+    check(AMP_RST && PR_BOOST && PR_RAMP && !DONE, "reset levels not held while RST_N is low");
     @(negedge CLK);
     start_trace();
     RST_N = 1'b1;
-    at_edge(12);
-    expect_trace("AMP_RST", trace_amp_rst, "8-");
-    expect_trace("DONE", trace_done, "9+");
+  endtask
+
+  // Check AMP_RST, the boost, the ramp cut and DONE against the cut edge
+  task automatic expect_power_up(input int cut);
+    expect_trace("AMP_RST", trace_amp_rst, $sformatf("%0d-", RELEASE_EDGE));
+    expect_trace("PR_BOOST", trace_pr_boost, $sformatf("%0d-", BOOST_EDGE));
+    expect_trace("PR_RAMP", trace_pr_ramp, $sformatf("%0d-", cut));
+    expect_trace("DONE", trace_done, $sformatf("%0d+", cut + SETTLE_EDGES));
+  endtask
+
+  // Release RST_N and check the power-up timing with a typical ramp
+  task automatic power_up(input logic mode, input logic [3:0] trim);
+    int cut;
+    ramp_ns   = RAMP_TYPICAL_NS;
+    charge_ns = CHARGE_NS;
+    cut       = cut_edge(ramp_ns);
+    release_reset(mode, trim);
+    at_edge(cut + SETTLE_EDGES + 3);
+    expect_power_up(cut);
     if (mode) begin
       expect_trace("SEG_ON", trace_seg_on, "4+");
       expect_trace("SEG_CON", trace_seg_con, "6+");
@@ -283,6 +374,8 @@ module rdo_seq_tb;
     expect_trace("CMP_EN", trace_cmp_en, "2+ 30-");
     expect_trace("REF_SWAP", trace_ref_swap, "11+ 16- 25+ 30-");
     expect_trace("DONE", trace_done, "2- 36+");
+    expect_trace("PR_BOOST", trace_pr_boost, "");
+    expect_trace("PR_RAMP", trace_pr_ramp, "");
     if (start_high) begin
       expect_trace("SEG_ON", trace_seg_on, "19- 31+");
       expect_trace("SEG_CON", trace_seg_con, "17- 33+");
@@ -298,14 +391,186 @@ module rdo_seq_tb;
 
   real scales[3];
   string scale_names[3];
+  int charge_edges[3] = '{BOOST_EDGE - 1, BOOST_EDGE, BOOST_EDGE + 1};
+  int reset_points[5];
+  logic [16:0] held;
 
   initial begin
     $display("rdo_seq_tb: start");
     checking = 1'b1;
+    $display("rdo_seq_tb: PR_BOOST falls at edge %0d, PR_RAMP two edges after RAMP_END is sampled high",
+             BOOST_EDGE);
 
     $display("test: power-up in low and high mode");
     power_up(1'b0, 4'd3);
     power_up(1'b1, 4'd11);
+    power_up(1'b0, 4'd8);
+
+    $display("test: a long ramp ends on RAMP_END before the watchdog");
+    ramp_ns = RAMP_LONG_NS;
+    release_reset(1'b0, 4'd8);
+    at_edge(cut_edge(RAMP_LONG_NS) + SETTLE_EDGES + 3);
+    expect_power_up(cut_edge(RAMP_LONG_NS));
+    tracing = 1'b0;
+
+    // A charge that lasts past the first edge after the boost ends the ramp there
+    $display("test: RAMP_END high during the boost is ignored");
+    foreach (charge_edges[i]) begin
+      int cut;
+      ramp_ns   = RAMP_TYPICAL_NS;
+      charge_ns = charge_after(charge_edges[i]);
+      cut       = (charge_edges[i] < BOOST_EDGE + 1) ? cut_edge(ramp_ns) : BOOST_EDGE + 3;
+      release_reset(1'b0, 4'd8);
+      at_edge(cut + SETTLE_EDGES + 3);
+      expect_power_up(cut);
+      tracing = 1'b0;
+    end
+    charge_ns = CHARGE_NS;
+
+    $display("test: the watchdog ends the ramp when RAMP_END never rises");
+    ramp_ns = NEVER;
+    release_reset(1'b0, 4'd8);
+
+    // Stop CLK for longer than the whole limit, which counts edges only
+    at_edge(1000);
+    @(negedge CLK);
+    clock_on = 1'b0;
+    #(30_000_000);
+    check(PR_RAMP && !DONE, "the ramp ended while CLK was stopped");
+    clock_on = 1'b1;
+    at_edge(LIMIT_EDGE + SETTLE_EDGES + 3);
+    expect_power_up(LIMIT_EDGE);
+    tracing = 1'b0;
+
+    $display("test: a RAMP_END pulse between two edges is missed, one across an edge ends the ramp");
+    ramp_ns = NEVER;
+    release_reset(1'b0, 4'd8);
+    at_edge(100);
+    #(2_000);
+    RAMP_END = 1'b1;
+    #(6_000);
+    RAMP_END = 1'b0;
+    at_edge(110);
+    check(PR_RAMP && !DONE, "a RAMP_END pulse between edges 100 and 101 ended the ramp");
+    at_edge(120);
+    #(7_000);
+    RAMP_END = 1'b1;
+    #(5_000);
+    RAMP_END = 1'b0;
+    at_edge(121 + 2 + SETTLE_EDGES + 3);
+    expect_power_up(121 + 2);
+    tracing = 1'b0;
+
+    $display("test: CLK stopped through the whole ramp");
+    ramp_ns = RAMP_TYPICAL_NS;
+    release_reset(1'b0, 4'd8);
+    at_edge(BOOST_EDGE);
+    @(negedge CLK);
+    clock_on = 1'b0;
+    held = output_state;
+    #(RAMP_TYPICAL_NS + 1_000_000);
+    check(RAMP_END === 1'b1, "RAMP_END did not rise while CLK was stopped");
+    check(held == output_state, "outputs moved while CLK was stopped through the ramp");
+    clock_on = 1'b1;
+
+    // The first edge after the stop is edge 19
+    at_edge(BOOST_EDGE + 3 + SETTLE_EDGES + 3);
+    expect_power_up(BOOST_EDGE + 3);
+    tracing = 1'b0;
+
+    $display("test: CLK stopped in the middle of the ramp");
+    release_reset(1'b0, 4'd8);
+    at_edge(300);
+    @(negedge CLK);
+    clock_on = 1'b0;
+    held = output_state;
+    #(10 * PERIOD);
+    MODE = 1'b1;
+    TRIM = 4'd14;
+    #(RAMP_TYPICAL_NS);
+    check(RAMP_END === 1'b1, "RAMP_END did not rise while CLK was stopped");
+    check(held == output_state, "outputs moved while CLK was stopped in the ramp");
+    MODE = 1'b0;
+    TRIM = 4'd8;
+    clock_on = 1'b1;
+    at_edge(303 + SETTLE_EDGES + 3);
+    expect_power_up(303);
+    tracing = 1'b0;
+
+    // Reset in the boost, just after it, in the ramp, in the synchroniser delay and in the settling
+    $display("test: RST_N during the ramp restarts it at once");
+    reset_points = '{12, BOOST_EDGE, 400, cut_edge(RAMP_TYPICAL_NS) - 1, cut_edge(RAMP_TYPICAL_NS) + 4};
+    foreach (reset_points[i]) begin
+      ramp_ns = RAMP_TYPICAL_NS;
+      release_reset(1'b0, 4'd8);
+      at_edge(reset_points[i]);
+      #(PERIOD / 4);
+      RST_N = 1'b0;
+      #1;
+      check(AMP_RST && PR_BOOST && PR_RAMP && !DONE,
+            $sformatf("RST_N after edge %0d did not restart the ramp at once", reset_points[i]));
+      tracing = 1'b0;
+      power_up(1'b0, 4'd8);
+    end
+
+    $display("test: TEST and MODE during the ramp");
+    step_scale[0] = NOMINAL;
+    step_scale[1] = NOMINAL;
+    step_scale[2] = NOMINAL;
+    step_scale[3] = NOMINAL;
+    ramp_ns = RAMP_TYPICAL_NS;
+    release_reset(1'b0, 4'd8);
+    at_edge(BOOST_EDGE);
+    @(negedge CLK);
+    MODE = 1'b1;
+    at_edge(BOOST_EDGE + 1);
+    @(negedge CLK);
+    TEST = 1'b1;
+    at_edge(BOOST_EDGE + 4);
+    @(negedge CLK);
+    TEST = 1'b0;
+    at_edge(cut_edge(ramp_ns) - 3);
+    @(negedge CLK);
+    MODE = 1'b0;
+
+    // The last rise of TEST that DONE still hides
+    at_edge(cut_edge(ramp_ns) + SETTLE_EDGES - 2);
+    @(negedge CLK);
+    TEST = 1'b1;
+    at_edge(cut_edge(ramp_ns) + SETTLE_EDGES + 20);
+    expect_power_up(cut_edge(ramp_ns));
+    expect_trace("SEG_ON", trace_seg_on, $sformatf("%0d+ %0d-", BOOST_EDGE + 3, cut_edge(ramp_ns) + 2));
+    expect_trace("SEG_CON", trace_seg_con, $sformatf("%0d+ %0d-", BOOST_EDGE + 5, cut_edge(ramp_ns)));
+    expect_trace("AMP_RST", trace_amp_rst, $sformatf("%0d-", RELEASE_EDGE));
+    expect_trace("CMP_EN", trace_cmp_en, "");
+    expect_trace("PASS", trace_pass, "");
+    expect_trace("FAIL", trace_fail, "");
+    tracing = 1'b0;
+    @(negedge CLK);
+    TEST = 1'b0;
+    after_edges(4);
+    self_test(NOMINAL, NOMINAL, NOMINAL, NOMINAL);
+    check(PASS && !FAIL && DONE, "test after TEST rose during the ramp did not pass");
+    expect_sequence(1'b0, 4'd8);
+
+    // A rise one edge later is seen low first, so it starts a test
+    release_reset(1'b0, 4'd8);
+    at_edge(cut_edge(ramp_ns) + SETTLE_EDGES - 1);
+    @(negedge CLK);
+    TEST = 1'b1;
+    at_edge(cut_edge(ramp_ns) + SETTLE_EDGES + 40);
+    expect_trace("DONE", trace_done, $sformatf("%0d+ %0d- %0d+", cut_edge(ramp_ns) + SETTLE_EDGES,
+                                               cut_edge(ramp_ns) + SETTLE_EDGES + 2,
+                                               cut_edge(ramp_ns) + SETTLE_EDGES + 36));
+    expect_trace("PR_BOOST", trace_pr_boost, $sformatf("%0d-", BOOST_EDGE));
+    expect_trace("PR_RAMP", trace_pr_ramp, $sformatf("%0d-", cut_edge(ramp_ns)));
+    check(PASS && !FAIL, "test requested on the edge before DONE did not pass");
+    tracing = 1'b0;
+    @(negedge CLK);
+    TEST = 1'b0;
+    after_edges(4);
+
+    // Start the idle tests from a fresh power-up with PASS clear
     power_up(1'b0, 4'd8);
 
     $display("test: mode change and trim follow in idle");
@@ -325,6 +590,8 @@ module rdo_seq_tb;
     expect_trace("SEG_ON", trace_seg_on, "4-");
     expect_trace("TRIM_EFF", trace_trim, "2=12");
     expect_trace("AMP_RST", trace_amp_rst, "");
+    expect_trace("PR_BOOST", trace_pr_boost, "");
+    expect_trace("PR_RAMP", trace_pr_ramp, "");
     tracing = 1'b0;
 
     $display("test: self-test passes from low mode");
@@ -410,6 +677,8 @@ module rdo_seq_tb;
       else check(PASS && !FAIL, $sformatf("test with MODE changed before edge %0d did not pass", change));
       check(SEG_ON == user_mode && SEG_CON == user_mode && TRIM_EFF == 4'd5,
             $sformatf("new mode not taken under the closing reset after a change before edge %0d", change));
+      expect_trace("PR_BOOST", trace_pr_boost, "");
+      expect_trace("PR_RAMP", trace_pr_ramp, "");
       after_edges(2);
       check(!CMP_EN && !AMP_RST && DONE, "a MODE change started another test");
       @(negedge CLK);
@@ -467,6 +736,8 @@ module rdo_seq_tb;
       if (fall <= 28) check(FAIL && !PASS, $sformatf("test aborted before edge %0d did not fail", fall));
       else check(PASS && !FAIL, $sformatf("test with TEST falling before edge %0d did not pass", fall));
       check(SEG_ON == 1'b0 && SEG_CON == 1'b0 && TRIM_EFF == 4'd5, "user settings not restored after abort");
+      expect_trace("PR_BOOST", trace_pr_boost, "");
+      expect_trace("PR_RAMP", trace_pr_ramp, "");
       after_edges(4);
     end
     tracing = 1'b0;
@@ -478,18 +749,14 @@ module rdo_seq_tb;
     at_edge(9);
     @(negedge CLK);
     clock_on = 1'b0;
-    begin
-      logic [14:0] held;
-      held = {AMP_RST, SEG_ON, SEG_CON, TRIM_EFF, INJ_P, INJ_N, CMP_CLK, CMP_EN, REF_SWAP, PASS, FAIL, DONE};
-      #(20 * PERIOD);
-      MODE = 1'b1;
-      TRIM = 4'd14;
-      #(20 * PERIOD);
-      check(held == {AMP_RST, SEG_ON, SEG_CON, TRIM_EFF, INJ_P, INJ_N, CMP_CLK, CMP_EN, REF_SWAP, PASS, FAIL, DONE},
-            "outputs moved while CLK was stopped");
-      MODE = 1'b0;
-      TRIM = 4'd5;
-    end
+    held = output_state;
+    #(20 * PERIOD);
+    MODE = 1'b1;
+    TRIM = 4'd14;
+    #(20 * PERIOD);
+    check(held == output_state, "outputs moved while CLK was stopped");
+    MODE = 1'b0;
+    TRIM = 4'd5;
     clock_on = 1'b1;
     at_edge(40);
     check(PASS && !FAIL && DONE, "test with a stopped clock did not pass");
@@ -509,6 +776,7 @@ module rdo_seq_tb;
     check(AMP_RST && !INJ_P && !INJ_N && !CMP_EN && !CMP_CLK && !REF_SWAP,
           "RST_N did not idle the injector under reset at once");
     check(!DONE && !PASS && !FAIL && !SEG_ON && !SEG_CON && TRIM_EFF == 4'd8, "RST_N did not clear the outputs");
+    check(PR_BOOST && PR_RAMP, "RST_N did not restore the boost and the ramp at once");
     after_edges(3);
     check(AMP_RST && !CMP_EN, "reset not held while RST_N is low");
     tracing = 1'b0;
@@ -522,7 +790,7 @@ module rdo_seq_tb;
     after_edges(2);
     @(negedge CLK);
     RST_N = 1'b1;
-    after_edges(20);
+    after_edges(cut_edge(RAMP_TYPICAL_NS) + SETTLE_EDGES + 20);
     check(DONE && !CMP_EN && !PASS && !FAIL, "a test started from a rise before DONE");
     @(negedge CLK);
     TEST = 1'b0;
@@ -536,7 +804,7 @@ module rdo_seq_tb;
 
   // Stop a hung run
   initial begin
-    #(5000 * PERIOD);
+    #(60_000 * PERIOD);
     $display("FAIL: time-out");
     $display("failures = %0d", failures + 1);
     $finish;

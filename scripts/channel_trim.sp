@@ -7,11 +7,13 @@ iref vdd iref 1u
 vref vref_src 0 1.2
 rref vref_src vref 100
 xdiv vref 0 0 vstp vstn vtlp vtln vthp vthn vcm vdd rdo_refdiv
-xbias vdd 0 iref seg vbnc vbna vbnb vbpa vbpb vcasp vcasn ipr rdo_bias
+xbias vdd 0 iref seg prb prr vbnc vbna vbnb vbpa vbpb vcasp vcasn iprn iprp vbst prre ramp_end rdo_bias
 
 * Amplifier out of reset, high mode first
 vseg seg 0 dc {vdd}
-xamp vdd 0 inp inn outp outn vcm 0 seg seg trim0 trim1 trim2 trim3 vbna vbnb vbpa vbpb vcasp vcasn ipr rdo_amp
+vprb prb 0 dc 0
+vprr prr 0 dc 0
+xamp vdd 0 inp inn outp outn vcm 0 seg seg trim0 trim1 trim2 trim3 vbna vbnb vbpa vbpb vcasp vcasn iprn iprp vbst prre rdo_amp
 vtrim0 trim0 0 dc 0
 vtrim1 trim1 0 dc 0
 vtrim2 trim2 0 dc 0

@@ -1,6 +1,6 @@
 # Sequencer
 
-The sequencer rdo_seq (`rtl/rdo_seq.sv`) is the only logic of the readout channel. It holds the charge amplifier in reset at power-up, switches segment B of the OTA on and off without a click, forces the mid trim code during the self-test and runs the self-test itself. It has one clock, CLK at 100 kHz, and every output is a register. You can stop CLK at any time and every output holds.
+The sequencer rdo_seq (`rtl/rdo_seq.sv`) is the only logic of the readout channel. It holds the charge amplifier in reset at power-up and times the start-up ramp of its pseudo-resistors, switches segment B of the OTA on and off without a click, forces the mid trim code during the self-test and runs the self-test itself. It has one clock, CLK at 100 kHz, and every output is a register. You can stop CLK at any time and every output holds.
 
 In the top level (`ip/readout.spice`) the sequencer runs in ngspice as an XSPICE d_cosim model in Icarus, and each output reaches the analog blocks through a sky130_fd_sc_hd__buf_1 supplied from VDD.
 
@@ -14,6 +14,7 @@ In the top level (`ip/readout.spice`) the sequencer runs in ngspice as an XSPICE
 | TEST | in | A rise starts one self-test, a fall aborts it |
 | TRIM[3:0] | in | Gain trim code |
 | CMP_LO, CMP_HI | in | Latched outputs of the low-edge and high-edge comparators |
+| RAMP_END | in | End of the pseudo-resistor ramp, from the detector in rdo_bias, asynchronous |
 | AMP_RST | out | Resets the charge amplifier (shorts Cf) |
 | SEG_ON | out | Biases segment B |
 | SEG_CON | out | Connects the output cascodes of segment B |
@@ -24,8 +25,10 @@ In the top level (`ip/readout.spice`) the sequencer runs in ngspice as an XSPICE
 | REF_SWAP | out | Swaps the threshold taps for the negative step |
 | PASS, FAIL | out | Verdict of the last self-test |
 | DONE | out | The channel is settled in the user's mode and trim |
+| PR_BOOST | out | 1 holds the feedback pseudo-resistors at their lowest value |
+| PR_RAMP | out | 1 lets the analog ramp of the pseudo-resistors run, and its fall cuts the remaining boost |
 
-MODE, TEST and TRIM pass through two-stage synchronisers. A new TRIM code is taken only once it has read the same on two edges, so a code that changes bit by bit is never applied halfway.
+MODE, TEST, TRIM and RAMP_END pass through two-stage synchronisers. A new TRIM code is taken only once it has read the same on two edges, so a code that changes bit by bit is never applied halfway.
 
 ## Cycle counts
 
@@ -33,16 +36,41 @@ In the tables below, edge 0 is the first rising edge of CLK after the pin that s
 
 ### Power-up
 
-RST_N low sets AMP_RST, clears DONE, PASS and FAIL, turns segment B off and applies the mid trim code. You must hold RST_N low until VDD is up and CLK has given at least one rising edge.
+RST_N low sets AMP_RST, PR_BOOST and PR_RAMP, clears DONE, PASS and FAIL, turns segment B off and applies the mid trim code. You must hold RST_N low until VDD is up and CLK has given at least one rising edge.
+
+After the release of AMP_RST the pseudo-resistors are held at their lowest value (boost) for BOOST_HOLD edges. The fall of PR_BOOST starts the analog ramp, which raises them towards their normal value, and the detector in rdo_bias raises RAMP_END when the ramp is over, typically 7 to 20 ms later. PR_RAMP then falls and cuts whatever boost is left, and DONE rises RAMP_SETTLE edges later.
 
 | Edge after RST_N rises | Event |
 |---|---|
 | 4 | SEG_ON rises (high mode) and TRIM_EFF takes the TRIM code |
 | 6 | SEG_CON rises (high mode) |
 | 8 | AMP_RST falls |
-| 9 | DONE rises |
+| 18 | PR_BOOST falls |
+| n + 2 | PR_RAMP falls, where n is the first edge from 19 on at which RAMP_END is high |
+| 2508 | PR_RAMP falls if RAMP_END has not ended the ramp before (watchdog) |
+| PR_RAMP edge + 10 | DONE rises |
 
-A rise of TEST before DONE is ignored. TEST must be seen low after power-up before a test can start.
+For example, when RAMP_END rises 7.005 ms after PR_BOOST falls, it arrives between edges 718 and 719, PR_RAMP falls at edge 721 and DONE rises at edge 731.
+
+The counts are localparams in `rtl/rdo_seq.sv`. The ramp is counted from the release of AMP_RST, so all three events move with the release when segment B is still switching.
+
+| Localparam | Value | Edges |
+|---|---|---|
+| BOOST_HOLD | 10 | From the fall of AMP_RST to the fall of PR_BOOST |
+| RAMP_LIMIT | 2500 | From the fall of AMP_RST to the latest fall of PR_RAMP |
+| RAMP_SETTLE | 10 | From the fall of PR_RAMP to the rise of DONE |
+
+The detector reads the empty ramp capacitor as an ended ramp, so RAMP_END is high after reset until the capacitor has charged under PR_BOOST. The sequencer therefore drops RAMP_END while PR_BOOST is high and takes its first sample at edge 19. RAMP_END must be low by then, one CLK period after PR_BOOST falls, or the ramp ends at edge 21.
+
+RAMP_END is not filtered. A pulse that begins and ends between two edges is missed, while a pulse that spans an edge ends the ramp, however short it is.
+
+The watchdog counts CLK edges, not time. At 100 kHz it ends the ramp 25 ms after the release of AMP_RST, which is longer than a slow ramp of 20 ms. It is meant for a detector that never fires.
+
+You can stop CLK at any time during the ramp and every output holds, but the ramp itself is analog and runs on. RAMP_END can therefore rise while CLK is stopped. You must restart CLK for PR_RAMP to fall and DONE to rise. When RAMP_END is already high at the restart, PR_RAMP falls on the third edge after it and DONE ten edges later.
+
+A change of MODE during the ramp switches segment B as in idle, without an AMP_RST pulse, and does not move PR_RAMP or DONE. A rise of TEST before DONE is ignored when at least one CLK edge lies between it and the edge at which DONE rises. TEST must then be seen low after DONE before a test can start. A rise within the last period before DONE starts a test two edges after DONE.
+
+Only the power-up sequence uses the boost. PR_BOOST and PR_RAMP stay low through self-tests, aborts and mode changes until the next RST_N.
 
 ### Mode and trim change
 
@@ -100,7 +128,7 @@ Every test ends with the injector idle (INJ_P and INJ_N low) under an AMP_RST pu
 
 A TRIM change during the test does not abort it. The new code, and the new mode after an abort, are applied under the closing AMP_RST pulse, so DONE means that the channel is settled in the settings on the pins. A rise of TEST during the closing pulse starts the next test as soon as DONE has risen.
 
-RST_N low at any time clears the test at once and restarts the power-up sequence.
+RST_N low at any time clears the test at once and restarts the power-up sequence. PR_BOOST and PR_RAMP rise at once, also in the middle of the ramp.
 
 ## Verification
 
@@ -109,7 +137,10 @@ Two Icarus testbenches cover the sequencer. You run both with `make logic`, whic
 | Testbench | Result line | What it checks |
 |---|---|---|
 | `rtl/rdo_seq_tb.sv` | `failures = N` | Every sequence above against a behavioural model of the amplifier and comparators, with steps in the window and moved 3 dB and 6 dB out of it, aborts by TEST and MODE at every cycle, RST_N during a test and a stopped CLK |
-| `rtl/rdo_seq_reset_tb.sv` | `reset_unknown = N` | Outputs that are unknown after reset with the inputs unknown, with CLK stopped and running |
+| | | The power-up edges against a model of the ramp detector, with RAMP_END rising 7 ms and 20 ms after PR_BOOST falls, the charge ending just before edge 18, just before edge 19 and just after edge 19, the watchdog with CLK stopped for 30 ms on the way, RAMP_END pulses between two edges and across one, CLK stopped through the whole ramp and in its middle, RST_N at five points of the ramp, TEST and MODE during the ramp, and no rise of PR_BOOST or PR_RAMP without RST_N |
+| `rtl/rdo_seq_reset_tb.sv` | `reset_unknown = N` | Outputs that are unknown after reset with the inputs unknown, with CLK stopped and running, and through the end of the ramp with RAMP_END unknown until PR_BOOST falls |
+
+The ramp edges are written as numbers in `rtl/rdo_seq_tb.sv`, so a new value of a localparam must be carried into the testbench and into this guide.
 
 The script fails with no result line when a tool is missing, a testbench does not compile or a result line is missing.
 

@@ -16,4 +16,60 @@ A first attempt added a boost to rdo_bias on a new sequencer output, PR_FAST, hi
 
 ## Fix
 
-Open. The residual comes from how fast the high-pass corner sweeps past the tone: a ramp slow enough for a few mV lasts several ms, so DONE must wait for the ramp to end, which needs a time base that runs without CLK or a clocked wait of about 3 ms in the sequencer. The startsound bench stays in the configuration and prints its figure without a row until the part is built.
+A reset released in sound leaves the tone's instantaneous value on Cf, and only a
+slow sweep of the high-pass corner past the tone removes it without leaving a new
+offset. The offset that stays is roughly the tone times the ratio of the corner to
+the tone frequency at the moment the sweep stops, so the corner must be well below
+50 Hz before the boost ends.
+
+The boost is now adopted after every power-up reset, with DONE after it.
+
+- rdo_seq holds PR_BOOST high from RST_N until 10 edges after AMP_RST falls.
+  While it is high, rdo_bias charges a 1 pF ramp capacitor to the level of a
+  diode-connected nfet at 6 nA.
+- When PR_BOOST falls, the diode discharges the capacitor, so its current falls as
+  C n Vt / t. 48 copies of the diode sink current from each gate network's first
+  node and from its gate line, so the pseudo-resistor current rises with the square
+  of the ramp current and the corner falls roughly as 1/t^2.
+- A detector of eight diode copies against one 41 pA unit ends the ramp when the
+  diode current falls below 5 pA. It grounds the ramp line, opens each group of
+  copies, and raises RAMP_END. rdo_seq lowers PR_RAMP when it sees RAMP_END and
+  raises DONE 10 edges later (doc/sequencer.md). CLK may stop while the ramp runs.
+
+The cut comes at a fixed ratio of ramp current to I1, so it leaves the same small
+fraction of the tone at every corner, while its time follows the corner. A first
+version cut on a count of 680 edges, about 7 ms, and left 11 to 18 mV after the cut
+at tt, slow and fast. A detector at 10 pA cut at 4.9 to 7.2 ms and left 15 to
+44 mV. At 5 pA the amplifier alone (schematic, reset released at the tone's peak)
+gave these figures.
+
+| Condition | Ramp end | 2 to 3 ms | After the cut | Tone at 2 to 3 ms |
+|---|---|---|---|---|
+| tt, 27 C | 11.1 ms | 3.2 mV | 3.8 mV | 217 mV |
+| slow, 0 C | 14.2 ms | 3.4 mV | 5.3 mV | 150 mV |
+| fast, 70 C | 9.1 ms | 10.1 mV | 2.2 mV | 303 mV |
+| slow, 70 C | 18.5 ms | 4.7 mV | 3.0 mV | 41 mV |
+| tt, 70 C | 12.9 ms | 9.0 mV | 4.7 mV | 119 mV |
+| fast, 0 C | 6.8 ms | 70.9 mV | 16.8 mV | 406 mV |
+
+The tone is still attenuated at 2 to 3 ms, because the corner is then near 1 kHz,
+and you must wait for DONE before you rely on the gain. Fast at 0 C, a crossing of
+the ranges, misses the 20 mV of the startup_sound row in the 2 to 3 ms window,
+because the sweep is fastest there. It is listed in signoff/pending.
+
+The number of copies sets the sweep. In the 2 to 3 ms window 24 copies left 10.7 to
+79.1 mV and 36 copies 49.6 to 71.9 mV, so 48 were kept.
+
+Three failures were met on the way.
+
+- A first ramp had a minimum-length charge switch. At fast its leakage held the
+  ramp capacitor at 0.27 V, the boost never ended, and the tone was suppressed to
+  8 mV. The charge and cut switches are now L=2.
+- With 3 nA of charge current the capacitor did not reach the diode's level at slow
+  before PR_BOOST fell, and 152 mV stayed at 2 to 3 ms. The charge current is now
+  6 nA and PR_BOOST is held 10 edges after the reset.
+- A first gate network ran at 5 pA with a follower of four W=1 L=20 units on its
+  first node. During the supply ramp the follower's gate-to-well capacitance lifted
+  that node to 1.28 V, and it came back at 5 pA, over tens of milliseconds. The
+  network now runs at 41 pA and the boost holds its nodes low through the supply
+  ramp.
