@@ -2,7 +2,7 @@
 * Deliberate test circuit for the thd bench, never part of the product. An ideal
 * charge amplifier (Cf 100 fF, gain 10 from the sensor) is followed by an output
 * stage whose differential output is y + (c3 / 4) y^3, with c3 = 1.0.
-.subckt rdo_amp VDD VSS INP INN OUTP OUTN VCM RST SEG_ON SEG_CON TRIM0 TRIM1 TRIM2 TRIM3 VBNA VBNB VBPA VBPB VCASP VCASN IPR
+.subckt rdo_amp VDD VSS INP INN OUTP OUTN VCM RST SEG_ON SEG_CON TRIM0 TRIM1 TRIM2 TRIM3 VBNA VBNB VBPA VBPB VCASP VCASN IPRN IPRP VBST PRR
 elp olp vcm inp inn 0.5e6
 eln oln vcm inn inp 0.5e6
 cfp inp oln 100f
