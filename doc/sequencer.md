@@ -38,7 +38,7 @@ In the tables below, edge 0 is the first rising edge of CLK after the pin that s
 
 RST_N low sets AMP_RST, PR_BOOST and PR_RAMP, clears DONE, PASS and FAIL, turns segment B off and applies the mid trim code. You must hold RST_N low until VDD is up and CLK has given at least one rising edge.
 
-After the release of AMP_RST the pseudo-resistors are held at their lowest value (boost) for BOOST_HOLD edges. The fall of PR_BOOST starts the analog ramp, which raises them towards their normal value, and the detector in rdo_bias raises RAMP_END when the ramp is over, typically 7 to 20 ms later. PR_RAMP then falls and cuts whatever boost is left, and DONE rises RAMP_SETTLE edges later.
+After the release of AMP_RST the pseudo-resistors are held at their lowest value (boost) for BOOST_HOLD edges. The fall of PR_BOOST starts the analog ramp, which raises them towards their normal value, and the detector in rdo_bias raises RAMP_END when the ramp is over, typically 9 to 24 ms later. PR_RAMP then falls and cuts whatever boost is left, and DONE rises RAMP_SETTLE edges later.
 
 | Edge after RST_N rises | Event |
 |---|---|
@@ -47,7 +47,7 @@ After the release of AMP_RST the pseudo-resistors are held at their lowest value
 | 8 | AMP_RST falls |
 | 18 | PR_BOOST falls |
 | n + 2 | PR_RAMP falls, where n is the first edge from 19 on at which RAMP_END is high |
-| 2508 | PR_RAMP falls if RAMP_END has not ended the ramp before (watchdog) |
+| 4008 | PR_RAMP falls if RAMP_END has not ended the ramp before (watchdog) |
 | PR_RAMP edge + 10 | DONE rises |
 
 For example, when RAMP_END rises 7.005 ms after PR_BOOST falls, it arrives between edges 718 and 719, PR_RAMP falls at edge 721 and DONE rises at edge 731.
@@ -57,14 +57,14 @@ The counts are localparams in `rtl/rdo_seq.sv`. The ramp is counted from the rel
 | Localparam | Value | Edges |
 |---|---|---|
 | BOOST_HOLD | 10 | From the fall of AMP_RST to the fall of PR_BOOST |
-| RAMP_LIMIT | 2500 | From the fall of AMP_RST to the latest fall of PR_RAMP |
+| RAMP_LIMIT | 4000 | From the fall of AMP_RST to the latest fall of PR_RAMP |
 | RAMP_SETTLE | 10 | From the fall of PR_RAMP to the rise of DONE |
 
 The detector reads the empty ramp capacitor as an ended ramp, so RAMP_END is high after reset until the capacitor has charged under PR_BOOST. The sequencer therefore drops RAMP_END while PR_BOOST is high and takes its first sample at edge 19. RAMP_END must be low by then, one CLK period after PR_BOOST falls, or the ramp ends at edge 21.
 
 RAMP_END is not filtered. A pulse that begins and ends between two edges is missed, while a pulse that spans an edge ends the ramp, however short it is.
 
-The watchdog counts CLK edges, not time. At 100 kHz it ends the ramp 25 ms after the release of AMP_RST, which is longer than a slow ramp of 20 ms. It is meant for a detector that never fires.
+The watchdog counts CLK edges, not time. At 100 kHz it ends the ramp 40 ms after the release of AMP_RST, which is longer than the slowest ramp of about 24 ms (slow, 70 C, with mismatch). It is meant for a detector that never fires.
 
 You can stop CLK at any time during the ramp and every output holds, but the ramp itself is analog and runs on. RAMP_END can therefore rise while CLK is stopped. You must restart CLK for PR_RAMP to fall and DONE to rise. When RAMP_END is already high at the restart, PR_RAMP falls on the third edge after it and DONE ten edges later.
 
