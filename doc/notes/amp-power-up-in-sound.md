@@ -73,3 +73,5 @@ Three failures were met on the way.
   that node to 1.28 V, and it came back at 5 pA, over tens of milliseconds. The
   network now runs at 41 pA and the boost holds its nodes low through the supply
   ramp.
+
+In the whole channel, in the CI run of commit 47500bb (schematic), the startsound bench read 1.8, 2.9 and 16.2 mV over 2 to 3 ms at tt, slow and fast, and 8.6, 8.2 and 5.6 mV over the millisecond from 1 ms after DONE.
