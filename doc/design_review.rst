@@ -217,7 +217,7 @@ that is not met yet stands in ``signoff/pending``.
    * - P3
      - risks rows
      - Until the boost has ended the channel high-passes the tone, so its gain at
-       1 kHz is 2 to 25 dB short at 2 ms, and DONE rises 7 to 20 ms after
+       1 kHz is 2 to 25 dB short at 2 ms, and DONE rises 9 to 24 ms after
        power-up.
      - None in the circuit. The sweep must pass below the audio band before it
        stops, or a tone at power-up leaves an offset. The start-up rows are
