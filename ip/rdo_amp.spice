@@ -58,9 +58,9 @@ XGA3 VSS GA1 XA XA sky130_fd_pr__pfet_01v8 W=4 L=20 nf=8 ad=0.58 as=0.58 pd=5.8 
 XGA4 GA GA XA XA sky130_fd_pr__pfet_01v8 W=5 L=20 nf=10 ad=0.73 as=0.73 pd=7.3 ps=7.3 $ diode of ten follower fingers
 XGA4S GA IPRN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ Ib, one unit
 XGAB1 BA1 VBST VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=2 nf=48 ad=3.6 as=3.6 pd=39.5 ps=39.5 $ boost at I1, 48 copies of the ramp diode
-XGAW1 GA1 PRR BA1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cut switch on the drain side, so the copies' junctions leave the node
+XGAW1 GA1 PRR BA1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cut switch
 XGAB2 BA2 VBST VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=2 nf=48 ad=3.6 as=3.6 pd=39.5 ps=39.5 $ boost at Ib, 48 copies of the ramp diode
-XGAW2 GA PRR BA2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cut switch on the drain side, so the copies' junctions leave the node
+XGAW2 GA PRR BA2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cut switch
 
 * Pseudo-resistor gate, OUTN side
 * The same network rides on OUTN, so the output unit's gate follows its source.
@@ -71,9 +71,9 @@ XGBN3 VSS GBN1 XBN XBN sky130_fd_pr__pfet_01v8 W=4 L=20 nf=8 ad=0.58 as=0.58 pd=
 XGBN4 GBN GBN XBN XBN sky130_fd_pr__pfet_01v8 W=5 L=20 nf=10 ad=0.73 as=0.73 pd=7.3 ps=7.3 $ diode of ten follower fingers
 XGBN4S GBN IPRN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ Ib, one unit
 XGBNB1 BBN1 VBST VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=2 nf=48 ad=3.6 as=3.6 pd=39.5 ps=39.5 $ boost at I1, 48 copies of the ramp diode
-XGBNW1 GBN1 PRR BBN1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cut switch on the drain side, so the copies' junctions leave the node
+XGBNW1 GBN1 PRR BBN1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cut switch
 XGBNB2 BBN2 VBST VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=2 nf=48 ad=3.6 as=3.6 pd=39.5 ps=39.5 $ boost at Ib, 48 copies of the ramp diode
-XGBNW2 GBN PRR BBN2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cut switch on the drain side, so the copies' junctions leave the node
+XGBNW2 GBN PRR BBN2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cut switch
 
 * Pseudo-resistor gate, OUTP side
 XGBP1 GBP1 GBP1 OUTP OUTP sky130_fd_pr__pfet_01v8 W=4 L=10 nf=8 ad=0.58 as=0.58 pd=4.7 ps=4.7 $ eight fingers of the pseudo-resistor unit, at I1
@@ -83,9 +83,9 @@ XGBP3 VSS GBP1 XBP XBP sky130_fd_pr__pfet_01v8 W=4 L=20 nf=8 ad=0.58 as=0.58 pd=
 XGBP4 GBP GBP XBP XBP sky130_fd_pr__pfet_01v8 W=5 L=20 nf=10 ad=0.73 as=0.73 pd=7.3 ps=7.3 $ diode of ten follower fingers
 XGBP4S GBP IPRN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ Ib, one unit
 XGBPB1 BBP1 VBST VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=2 nf=48 ad=3.6 as=3.6 pd=39.5 ps=39.5 $ boost at I1, 48 copies of the ramp diode
-XGBPW1 GBP1 PRR BBP1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cut switch on the drain side, so the copies' junctions leave the node
+XGBPW1 GBP1 PRR BBP1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cut switch
 XGBPB2 BBP2 VBST VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=2 nf=48 ad=3.6 as=3.6 pd=39.5 ps=39.5 $ boost at Ib, 48 copies of the ramp diode
-XGBPW2 GBP PRR BBP2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cut switch on the drain side, so the copies' junctions leave the node
+XGBPW2 GBP PRR BBP2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cut switch
 
 * Trim array, INP side
 XCP0A INP T0P VSS sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield $ 0.8 fF, three make the 2.35 fF bit

@@ -29,7 +29,7 @@ XMN6 VCASN VCASN SCN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.12 as=0.12
 XRCN SCN VSS VSS sky130_fd_pr__res_high_po W=0.35 L=185 $ 200 kohm adds the sinks' 0.19 V resistor drop
 
 * Pseudo-resistor line
-* Every stage below 25 nA divides by 8 or 10 with identical W=0.5 L=20 standard-VT units, the narrowest that model at every corner, because
+* Every stage below 25 nA divides by 8 with identical W=0.5 L=20 standard-VT units, the narrowest that model at every corner, because
 * subthreshold mirrors of unequal geometry are off by up to 25 times.
 XMN7 IPRP IREF VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ 25 nA, strong-inversion ratio to the unit
 XMPR11 IPRP IPRP VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ diode of 8 units
@@ -75,8 +75,8 @@ XRC VBST VSS sky130_fd_pr__cap_mim_m3_1 W=21 L=21 $ 1 pF, with 48 copies sets a 
 XRCT VBST PRREB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cut, long for the same reason
 
 * Ramp end
-* Four diode copies against one 41 pA unit end the ramp when the diode current falls
-* below 10 pA. The boost is then the same multiple of I1 at every corner, whatever
+* Eight diode copies against one 41 pA unit end the ramp when the diode current falls
+* below 5 pA. The boost is then the same multiple of I1 at every corner, whatever
 * the time, so the offset that the cut leaves does not depend on the corner.
 XRDC RDET VBST VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=8 ad=0.65 as=0.65 pd=7.1 ps=7.1 $ eight fingers of the ramp diode
 XRDR RDET NR3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ 41 pA, one unit of the NR3 line

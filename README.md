@@ -66,7 +66,7 @@ The OTA's open-loop gain misses its project rows after four recorded attempts (s
 
 Each side's DC path is one input unit in a VCM well and one output unit in the output's well, with gate networks that run at 41 pA or more, so junction leakage at 70 C no longer sets the output's DC level (`doc/notes/amp-pseudo-resistor-hot.md`). The path reads 2.5 to 4.9 Tohm on the corners at 0 and 70 C. Over the 40 mismatch samples at slow 0 C it spreads from 2.3 to 18 Tohm, mostly because the output common mode, which the input unit sees against VCM, moves by up to 40 mV. `.noise` leaves the pseudo-resistors' own noise out, and a hand estimate adds about 1.1 uVrms at fast, which takes noise_hi to about 8.7 uVrms (`doc/notes/noise-pseudo-resistor.md`).
 
-After every power-up reset the pseudo-resistors are boosted and ramped back, and a detector in rdo_bias ends the ramp. The ramp ends 9 to 24 ms after power-up, latest at slow and 70 C, and DONE rises 12 to 13 CLK edges later. CLK may stop while the ramp runs, but it must run for DONE to rise (`doc/sequencer.md`). With a full-scale 1 kHz tone from time zero, the differential output averages 1.8, 2.9 and 16.2 mV over 2 to 3 ms at tt, slow and fast, and 8.6, 8.2 and 5.6 mV over the millisecond from 1 ms after DONE (startsound bench, `done_sound_mv`, no row). Until DONE the channel high-passes the tone, so you must wait for DONE before you rely on its gain. The self-test started at DONE reads steps of 388.4, 389.5 and 386.4 mV at tt, slow and fast, and 384.7 to 393.3 mV over the mismatch samples at 0 and 70 C (`doc/notes/amp-power-up-in-sound.md`).
+After every power-up reset the pseudo-resistors are boosted and ramped back, and a detector in rdo_bias ends the ramp. The ramp ends 9 to 24 ms after power-up, latest at slow and 70 C, and DONE rises 12 to 13 CLK edges later. CLK may stop while the ramp runs, but it must run for DONE to rise (`doc/sequencer.md`). With a full-scale 1 kHz tone from time zero, the differential output averages 1.8, 2.9 and 16.2 mV over 2 to 3 ms at tt, slow and fast, and 8.6, 8.2 and 5.6 mV over the millisecond from 1 ms after DONE (startsound bench, `done_sound_mv`, no row). Over 40 mismatch samples at slow, in a separate run of the startsound bench outside CI, the 2 to 3 ms average reaches 23.5 mV at 0 C, one sample above the 20 mV of the row, and the offset one millisecond after DONE reaches 49.9 mV at 0 C and 29.0 mV at 70 C. That case is listed in `signoff/pending`. Until DONE the channel high-passes the tone, so you must wait for DONE before you rely on its gain. The self-test started at DONE reads steps of 388.4, 389.5 and 386.4 mV at tt, slow and fast, and 384.7 to 393.3 mV over the mismatch samples at 0 and 70 C (`doc/notes/amp-power-up-in-sound.md`).
 
 The mode step over 40 mismatch samples at slow spreads from 0.013 to 46.5 mV, against the 10 mV of its stretch row. Letting the boost ride through the mode change cut the worst sample's step from 15.2 to 1.3 mV in silence, but it left 123 mV after a full-scale tone, so it was not adopted (`doc/notes/mode-step-mismatch.md`).
 

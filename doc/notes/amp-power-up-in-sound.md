@@ -73,5 +73,13 @@ Three failures were met on the way.
   that node to 1.28 V, and it came back at 5 pA, over tens of milliseconds. The
   network now runs at 41 pA and the boost holds its nodes low through the supply
   ramp.
+- The first cut opened the sources of the boost copies and left their drains on
+  the network nodes. A review run of one copy with its switch off at fast 70 C
+  showed 0.4 to 0.8 pA of leakage, 18 to 37 pA for 48 copies against a 41 pA node
+  (design review, P5). Each group of copies now reaches its node through its own
+  L=1 switch on the drain side, and the op bench at fast 70 C read 1.55 Tohm
+  against 1.43 Tohm before, in the version of the network of that time.
 
 In the whole channel, in the CI run of commit 47500bb (schematic), the startsound bench read 1.8, 2.9 and 16.2 mV over 2 to 3 ms at tt, slow and fast, and 8.6, 8.2 and 5.6 mV over the millisecond from 1 ms after DONE.
+
+Over 40 mismatch samples at slow (startsound bench with the row given 40 samples in a scratch configuration, outside CI), the 2 to 3 ms average spread from 0.03 to 23.5 mV at 0 C and from 1.3 to 8.9 mV at 70 C, and the offset after DONE reached 49.9 mV at 0 C and 29.0 mV at 70 C. The cut comes at a fixed ratio of ramp current to I1 only as far as the detector, the ramp diode and each network's I1 match, and the three networks' boosts differ by their mismatch, so the two sides freeze different fractions of the tone. 12 samples at 70 C ended their ramp after the bench's 22.4 ms. This stays open.
