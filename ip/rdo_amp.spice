@@ -9,8 +9,21 @@ XOTAB VDD VSS INP INN OUTP OUTN CMC VBNB VBPB VCASP VCASN SEG_CON rdo_ota
 XCMFB VDD VSS OUTP OUTN VCM CMC VBNA rdo_cmfb
 
 * Fixed feedback capacitors
-XCFP INP OUTN sky130_fd_pr__cap_mim_m3_1 W=6.27 L=6.27 $ 82.5 fF, centres the trim codes over the cap corners, top plate on the input node
-XCFN INN OUTP sky130_fd_pr__cap_mim_m3_1 W=6.27 L=6.27 $ 82.5 fF, centres the trim codes over the cap corners, top plate on the input node
+* Cf and every trim bit are built of one 9.5 fF MIM unit, so the array can be
+* drawn common-centroid. Ten units and the wiring between the inputs and the
+* outputs of the extracted layout make the mid code.
+XCFP1 INP OUTN sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ 9.5 fF unit, the kit's smallest MIM, top plate on the input node
+XCFP2 INP OUTN sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ unit
+XCFP3 INP OUTN sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ unit
+XCFP4 INP OUTN sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ unit
+XCFP5 INP OUTN sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ unit
+XCFP6 INP OUTN sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ unit
+XCFN1 INN OUTP sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ 9.5 fF unit, the kit's smallest MIM, top plate on the input node
+XCFN2 INN OUTP sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ unit
+XCFN3 INN OUTP sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ unit
+XCFN4 INN OUTP sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ unit
+XCFN5 INN OUTP sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ unit
+XCFN6 INN OUTP sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ unit
 
 * Control complements
 XIRN RSTB RST VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
@@ -88,59 +101,61 @@ XGBPB2 BBP2 VBST VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=2 nf=48 ad=3.6 as=3.6 pd
 XGBPW2 GBP PRR BBP2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cut switch
 
 * Trim array, INP side
-XCP0A INP T0P VSS sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield $ 0.8 fF, three make the 2.35 fF bit
-XCP0B INP T0P VSS sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield $ 0.8 fF
-XCP0C INP T0P VSS sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield $ 0.8 fF
+* Bit 0 is two units in series, because the kit draws no smaller capacitor that
+* Magic extracts from a flat layout. Its middle node is reset with the inputs.
+XCP0A INP M0P sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ 4.8 fF with its partner
+XCP0B M0P T0P sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ unit
+XRPM0 M0P RSTB VCM VCM sky130_fd_pr__pfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ zero-bias junctions in the VCM well
 XSP0ON T0P TRIM0 OUTN VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt passes the output level
 XSP0OP T0P TB0 OUTN VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt passes the output level
 XSP0CN T0P TB0 VCM VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt passes VCM
 XSP0CP T0P TRIM0 VCM VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt passes VCM
-XCP1A INP T1P VSS sky130_fd_pr__cap_vpp_02p4x04p6_m1m2_noshield $ 4.4 fF, with 0.8 fF makes the 5.15 fF bit
-XCP1B INP T1P VSS sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield $ 0.8 fF
+XCP1 INP T1P sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ unit
 XSP1ON T1P TRIM1 OUTN VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt passes the output level
 XSP1OP T1P TB1 OUTN VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt passes the output level
 XSP1CN T1P TB1 VCM VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt passes VCM
 XSP1CP T1P TRIM1 VCM VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt passes VCM
-XCP2 INP T2P sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ 10 fF bit
+XCP2A INP T2P sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ unit
+XCP2B INP T2P sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ unit
 XSP2ON T2P TRIM2 OUTN VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt passes the output level
 XSP2OP T2P TB2 OUTN VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt passes the output level
 XSP2CN T2P TB2 VCM VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt passes VCM
 XSP2CP T2P TRIM2 VCM VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt passes VCM
-XCP3 INP T3P sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 $ 20 fF bit
+XCP3A INP T3P sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ unit
+XCP3B INP T3P sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ unit
+XCP3C INP T3P sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ unit
+XCP3D INP T3P sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ unit
 XSP3ON T3P TRIM3 OUTN VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt passes the output level
 XSP3OP T3P TB3 OUTN VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt passes the output level
 XSP3CN T3P TB3 VCM VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt passes VCM
 XSP3CP T3P TRIM3 VCM VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt passes VCM
 
 * Trim array, INN side
-XCN0A INN T0N VSS sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield $ 0.8 fF, three make the 2.35 fF bit
-XCN0B INN T0N VSS sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield $ 0.8 fF
-XCN0C INN T0N VSS sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield $ 0.8 fF
+XCN0A INN M0N sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ unit
+XCN0B M0N T0N sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ unit
+XRNM0 M0N RSTB VCM VCM sky130_fd_pr__pfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as the reset switches
 XSN0ON T0N TRIM0 OUTP VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt passes the output level
 XSN0OP T0N TB0 OUTP VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt passes the output level
 XSN0CN T0N TB0 VCM VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt passes VCM
 XSN0CP T0N TRIM0 VCM VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt passes VCM
-XCN1A INN T1N VSS sky130_fd_pr__cap_vpp_02p4x04p6_m1m2_noshield $ 4.4 fF, with 0.8 fF makes the 5.15 fF bit
-XCN1B INN T1N VSS sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield $ 0.8 fF
+XCN1 INN T1N sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ unit
 XSN1ON T1N TRIM1 OUTP VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt passes the output level
 XSN1OP T1N TB1 OUTP VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt passes the output level
 XSN1CN T1N TB1 VCM VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt passes VCM
 XSN1CP T1N TRIM1 VCM VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt passes VCM
-XCN2 INN T2N sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ 10 fF bit
+XCN2A INN T2N sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ unit
+XCN2B INN T2N sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ unit
 XSN2ON T2N TRIM2 OUTP VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt passes the output level
 XSN2OP T2N TB2 OUTP VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt passes the output level
 XSN2CN T2N TB2 VCM VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt passes VCM
 XSN2CP T2N TRIM2 VCM VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt passes VCM
-XCN3 INN T3N sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 $ 20 fF bit
+XCN3A INN T3N sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ unit
+XCN3B INN T3N sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ unit
+XCN3C INN T3N sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ unit
+XCN3D INN T3N sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ unit
 XSN3ON T3N TRIM3 OUTP VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt passes the output level
 XSN3OP T3N TB3 OUTP VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt passes the output level
 XSN3CN T3N TB3 VCM VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt passes VCM
 XSN3CP T3N TRIM3 VCM VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt passes VCM
-
-* Wire estimates
-CWIP INP VSS 5f
-CWIN INN VSS 5f
-CWOP OUTP VSS 15f
-CWON OUTN VSS 15f
 
 .ends rdo_amp
