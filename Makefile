@@ -7,8 +7,12 @@ JOBS ?= $(shell nproc)
 
 RTL := rtl/rdo_seq.sv
 VVP := build/rtl/rdo_seq.vvp
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+GDS := build/gds/rdo_amp.gds
+EXTRACTED := build/layout/rdo_amp.spice
 
-.PHONY: all rtl channel logic flow modestep-mc crossings test sim clean
+.PHONY: all rtl layout extract layout-png channel logic flow modestep-mc crossings test sim clean
 
 # Run the whole channel at typical
 all: channel
@@ -19,11 +23,34 @@ $(VVP): $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $(RTL)
 
-channel: rtl
+# Draw the charge amplifier core
+layout: $(GDS)
+
+$(GDS): layout/rdo_amp.tcl
+	@mkdir -p build/layout $(dir $@)
+	rm -f $@ build/layout/*.mag
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rdo_amp.tcl < /dev/null > build/layout/magic.log 2>&1 || true
+	@grep -q '^layout: wrote' build/layout/magic.log && test -s $@ || { tail -n 20 build/layout/magic.log; echo "layout: Magic did not write $@" >&2; exit 1; }
+	@echo "layout: $@"
+
+# Extract it for the benches
+extract: $(EXTRACTED)
+
+$(EXTRACTED): $(GDS) layout/extract.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > build/layout/extract.log 2>&1 || true
+	@grep -q '^extract: wrote' build/layout/extract.log && test -s $@ || { tail -n 20 build/layout/extract.log; echo "extract: Magic did not write $@" >&2; exit 1; }
+	@echo "extract: $@, $$(grep -c '^X' $@) devices"
+
+# Render the layout for the documents
+layout-png: $(GDS)
+	$(PYTHON_EXE) scripts/layout_png.py $(GDS) doc/rdo_amp_layout.png
+
+channel: rtl extract
 	signoff sim $(CONFIG) channel --corner $(CORNER) -j $(JOBS)
 
 # Run one bench: make sim BENCH=ac CORNER=slow
-sim: rtl
+sim: rtl extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) -j $(JOBS)
 
 logic: rtl
@@ -34,7 +61,7 @@ flow:
 	bash scripts/flow.sh
 
 # Record the mode step over 40 mismatch samples at slow
-modestep-mc: rtl
+modestep-mc: rtl extract
 	@mkdir -p build/records
 	signoff sim records/modestep-mc.toml modestep --corner slow --samples 40 -j $(JOBS) --out build/records/modestep-mc | tee build/records/modestep-mc.txt
 
@@ -47,7 +74,7 @@ CROSSINGS := fasthotlow:signoff/readout.toml:fast:1.5:70:wcomp,ac,op,stab,selfte
   fastpasshigh:records/crossings.toml:fast_passhigh:1.95:70:wcomp,ac,op,stab,selftest
 
 # Run the shortest block benches once at the crossings, outside CI
-crossings: rtl
+crossings: rtl extract
 	@mkdir -p build/records/crossings
 	@status=0; \
 	for entry in $(CROSSINGS); do \
@@ -63,7 +90,7 @@ crossings: rtl
 	exit $$status
 
 # Sign off every configuration, then list what is still open
-test: rtl
+test: rtl extract
 	@status=0; \
 	echo "== measurement tests"; \
 	bash tests/model_tb_test.sh || status=1; \
