@@ -8,50 +8,121 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURES = ("pm_dm_hi_deg", "pm_dm_lo_deg", "pm_cm_hi_deg", "pm_cm_lo_deg")
+SEGMENTS = ("XOTAA", "XOTAB")
+FEEDBACK = "XCMFB"
+OUTPUTS = {"OUTP": "OTAP", "OUTN": "OTAN"}
+NET_COUNTS = {"c": 2, "d": 2, "i": 2, "l": 2, "m": 4, "r": 2, "v": 2}
 
 
-def subcircuit(text, name):
-    match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", text)
-    if not match:
-        sys.exit(f"stab: no subcircuit {name} in the netlist")
-    return match[0]
+def subcircuits(text):
+    """Ports and device lines of every subcircuit in a netlist, keyed by lower-case name."""
+    cells, current = {}, None
+    for number, line in enumerate(re.sub(r"\n[ \t]*\+", " ", text).split("\n"), 1):
+        words = re.sub(r"\s[$;].*", "", line).split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current:
+                sys.exit(f"stab: subcircuit {words[1]} is defined inside {current} (line {number})")
+            current = words[1].lower()
+            ports = [word for word in words[2:] if "=" not in word]
+            cells[current] = (ports, [], len(ports) != len(words) - 2)
+        elif keyword == ".ends":
+            current = None
+        elif current:
+            cells[current][1].append(words)
+    return cells
 
 
-def joined(text):
-    return re.sub(r"\n\+", " ", text)
+def device_nets(words):
+    """Nets of one device line, and the words after them."""
+    kind = words[0][0].lower()
+    if kind == "x":
+        end = next((k for k, word in enumerate(words) if "=" in word), len(words))
+        if end < len(words) and words[end].startswith("="):
+            end -= 1
+        if end >= 3:
+            return words[1:end - 1], words[end - 1:]
+    elif kind in NET_COUNTS and len(words) > NET_COUNTS[kind] + 1:
+        return words[1:1 + NET_COUNTS[kind]], words[1 + NET_COUNTS[kind]:]
+    sys.exit(f"stab: can't tell the nets of device line '{' '.join(words)}'")
+
+
+def flatten(cells, name, prefix="", connections=None):
+    """Devices of a subcircuit, with its instances of the netlist's own subcircuits expanded."""
+    ports, body, parameters = cells[name]
+    if parameters:
+        sys.exit(f"stab: subcircuit {name} has parameters, which the flattening can't pass on")
+    connections = connections or {port.upper(): port for port in ports}
+    devices = []
+    for words in body:
+        if words[0].startswith("."):
+            sys.exit(f"stab: can't flatten the line '{' '.join(words)}' of {name}")
+        nets, rest = device_nets(words)
+        nets = [connections.get(net.upper(), net if net.lower() in ("0", "gnd") else prefix + net) for net in nets]
+        child = rest[0].lower()
+        if words[0][0] in "xX" and child in cells:
+            if len(rest) > 1:
+                sys.exit(f"stab: instance {words[0]} of {name} has parameters, which the flattening can't pass on")
+            if len(nets) != len(cells[child][0]):
+                sys.exit(f"stab: instance {words[0]} of {name} has {len(nets)} nets, and {child} has {len(cells[child][0])} ports")
+            inner = {port.upper(): net for port, net in zip(cells[child][0], nets)}
+            devices += flatten(cells, child, f"{prefix}{words[0]}_", inner)
+        else:
+            devices.append((f"{words[0][0]}{prefix}{words[0]}" if prefix else words[0], nets, rest))
+    return devices
 
 
 def loop_copy(text):
     """rdo_amp as rdo_amp_loop, with the segments' outputs and the CMFB output on new ports."""
-    ota = joined(subcircuit(text, "rdo_ota")).split("\n")[0].split()[2:]
-    outputs = [ota.index(pin) for pin in ("OUTP", "OUTN")]
-    cmc = joined(subcircuit(text, "rdo_cmfb")).split("\n")[0].split()[2:].index("CMC")
-    lines = joined(subcircuit(text, "rdo_amp")).split("\n")
-    lines[0] = re.sub(r"(?i)^\.subckt\s+rdo_amp\b", ".subckt rdo_amp_loop", lines[0]) + " OTAP OTAN CMCD CMCS"
-    segments, feedback = 0, 0
-    for number, line in enumerate(lines):
-        words = line.split()
-        if words and words[0][0] in "xX" and words[-1].lower() == "rdo_ota":
-            nodes = words[1:-1]
-            if [nodes[outputs[0]].upper(), nodes[outputs[1]].upper()] != ["OUTP", "OUTN"]:
-                sys.exit(f"stab: {words[0]} does not drive OUTP and OUTN")
-            nodes[outputs[0]], nodes[outputs[1]] = "OTAP", "OTAN"
-            nodes = ["CMCS" if node.upper() == "CMC" else node for node in nodes]
-            lines[number] = " ".join([words[0], *nodes, words[-1]])
-            segments += 1
-        if words and words[0][0] in "xX" and words[-1].lower() == "rdo_cmfb":
-            nodes = words[1:-1]
-            if nodes[cmc].upper() != "CMC":
-                sys.exit(f"stab: {words[0]} does not drive CMC")
-            nodes[cmc] = "CMCD"
-            lines[number] = " ".join([words[0], *nodes, words[-1]])
-            feedback += 1
-    if segments != 2 or feedback != 1:
-        sys.exit(f"stab: found {segments} OTA segments and {feedback} CMFB in rdo_amp, not 2 and 1")
-    if re.search(r"(?i)\bCMC\b", "\n".join(lines[1:])):
-        sys.exit("stab: a device on CMC is on neither side of the break")
-    lines[-1] = ".ends rdo_amp_loop"
-    return "\n".join(lines)
+    cells = subcircuits(text)
+    if "rdo_amp" not in cells:
+        sys.exit("stab: no subcircuit rdo_amp in the netlist")
+    ports = cells["rdo_amp"][0]
+    devices = flatten(cells, "rdo_amp")
+    names = [name.upper() for name, _, _ in devices]
+    if len(set(names)) != len(names):
+        sys.exit("stab: two devices of the flattened rdo_amp share a name")
+    taken = {net.upper() for _, nets, _ in devices for net in nets} | {port.upper() for port in ports}
+    if taken & {"OTAP", "OTAN", "CMCD", "CMCS"}:
+        sys.exit("stab: rdo_amp already has a net named OTAP, OTAN, CMCD or CMCS")
+
+    # Split OUTP, OUTN and CMC by the devices on them
+    # Capacitors decide no side. Each stays on the net it was extracted on, and
+    # the rest of CMC becomes CMCS, so the wire loads the sinks' side of the break.
+    drains = {(segment, output): 0 for segment in SEGMENTS for output in OUTPUTS}
+    sides = {"CMCD": 0, "CMCS": 0}
+    lines = []
+    for name, nets, rest in devices:
+        upper = [net.upper() for net in nets]
+        if name[0] not in "cC":
+            owners = {segment for segment in SEGMENTS for net in upper if net.startswith(segment + "_")}
+            if owners and set(upper) & set(OUTPUTS):
+                if len(owners) > 1:
+                    sys.exit(f"stab: {name} touches nets of both segments, so its side can't be told")
+                segment = owners.pop()
+                for output in set(upper) & set(OUTPUTS):
+                    drains[segment, output] += 1
+                nets = [OUTPUTS.get(net.upper(), net) for net in nets]
+            if "CMC" in upper:
+                side = "CMCD" if any(net.startswith(FEEDBACK + "_") for net in upper) else "CMCS"
+                sides[side] += 1
+                nets = [side if net.upper() == "CMC" else net for net in nets]
+        nets = ["CMCS" if net.upper() == "CMC" else net for net in nets]
+        lines.append(" ".join([name, *nets, *rest]))
+
+    # Check that every loop was cut
+    missing = [f"{segment} on {output}" for (segment, output), count in drains.items() if not count]
+    if missing:
+        sys.exit(f"stab: no output device found for {', '.join(missing)}")
+    if not sides["CMCD"] or not sides["CMCS"]:
+        sys.exit(f"stab: CMC has {sides['CMCD']} devices of {FEEDBACK} and {sides['CMCS']} others, and each side needs one")
+    moved = ", ".join(f"{count} of {segment} on {output}" for (segment, output), count in drains.items())
+    print(f"stab: {len(devices)} devices in the flat rdo_amp; output devices {moved}; "
+          f"{sides['CMCD']} on CMCD and {sides['CMCS']} on CMCS")
+    header = f".subckt rdo_amp_loop {' '.join(ports)} OTAP OTAN CMCD CMCS"
+    return "\n".join([header, *lines, ".ends rdo_amp_loop"])
 
 
 def main():

@@ -20,19 +20,43 @@ cpn inn 0 0.5p
 clp outp 0 2p
 cln outn 0 2p
 
-* Feedback capacitors of code 8, alone
-* The bench script adds the fixed Cf and the 20 fF bit on node cfa, with the
-* sizes it reads from rdo_amp in the netlist under test.
-vcf cfa 0 dc 0 ac 1
+* Second amplifier at code 8, for its feedback capacitance
+* Its inputs are held at AC ground and OUTN is driven. The control section sets
+* each source to the level of the first amplifier's pin, so the pseudo-resistors
+* between INP and OUTN carry the same bias. At zero bias their middle node would
+* follow OUTN twice as far and add 0.4 fF.
+vrefc vrefc_src 0 1.2
+rrefc vrefc_src vrefc 100
+irefc vdd irefc 1u
+xdivc vrefc 0 0 vstpc vstnc vtlpc vtlnc vthpc vthnc vcmc vdd rdo_refdiv
+xbiasc vdd 0 irefc vdd 0 0 vbncc vbnac vbnbc vbpac vbpbc vcaspc vcasnc iprnc iprpc vbstc prrec ramp_endc rdo_bias
+xampc vdd 0 inpc innc outpc outnc vcmc 0 vdd vdd 0 0 0 vdd vbnac vbnbc vbpac vbpbc vcaspc vcasnc iprnc iprpc vbstc prrec rdo_amp
+ecm vcmb 0 vcmc 0 1
+vcfp inpc vcmb dc 0 ac 0
+vcfn innc vcmb dc 0 ac 0
+vcfo outnc vcmb dc 0 ac 1
+
+* Injection capacitor
 vci cia 0 dc 0 ac 1
 xcinj cia 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
 
 .control
 set num_threads=1
 
+* Hold the second amplifier at the first one's levels
+op
+let offset = v(inp) - v(vcmb)
+alter vcfp dc = $&offset
+let offset = v(inn) - v(vcmb)
+alter vcfn dc = $&offset
+let offset = v(outn) - v(vcmb)
+alter vcfo dc = $&offset
+
 * Capacitors at 1 kHz
+* Cf is the imaginary part of the input current, since the pseudo-resistors'
+* conductance (near 0.3 pS) is negligible there.
 ac lin 1 1k 1k
-let cf = abs(i(vcf)) / (2 * pi * 1e3)
+let cf = imag(i(vcfp) / v(outnc)) / (2 * pi * 1e3)
 let cinj = abs(i(vci)) / (2 * pi * 1e3)
 echo "cf = $&cf"
 echo "cinj = $&cinj"

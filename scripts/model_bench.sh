@@ -11,20 +11,6 @@ for file in "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" model/rdo_amp_params.sp
   [ -f "$file" ] || { echo "model: $file is missing" >&2; exit 1; }
 done
 
-# Read the code-8 feedback capacitors of rdo_amp from the netlist under test
-caps=$(awk '
-  tolower($1) == ".subckt" && tolower($2) == "rdo_amp" { inside = 1; next }
-  inside && tolower($1) == ".ends" { inside = 0 }
-  inside && (toupper($1) == "XCFP" || toupper($1) == "XCP3") {
-    size = ""
-    for (k = 4; k <= NF; k++) if (toupper($k) ~ /^[WL]=/) size = size " " $k
-    print "x" tolower($1) " cfa 0 " $4 size
-  }' "$SIGNOFF_NETLIST")
-if [ "$(printf '%s\n' "$caps" | grep -ci 'cap_mim_m3_1 w=[0-9.]* l=[0-9.]*$')" -ne 2 ]; then
-  echo "model: the fixed Cf (XCFP) and the 20 fF bit (XCP3) of rdo_amp were not both found" >&2
-  exit 1
-fi
-
 # Run the block simulations
 echo "model: block runs at ${SIGNOFF_CORNER:-?}" >&2
 deck="$run/params.sp"
@@ -32,7 +18,6 @@ deck="$run/params.sp"
   echo "* Readout model parameters"
   echo ".include $SIGNOFF_HEADER"
   echo ".include $SIGNOFF_NETLIST"
-  printf '%s\n' "$caps"
   cat model/rdo_amp_params.spice
   echo ".end"
 } > "$deck"
@@ -54,6 +39,10 @@ pick() {
 }
 
 cf=$(pick cf)
+if ! awk -v v="$cf" 'BEGIN { exit !(v > 0) }'; then
+  echo "model: the feedback capacitance of the block runs is $cf F, not positive" >&2
+  exit 1
+fi
 cinj=$(pick cinj)
 gain_hi=$(pick gain_hi_db)
 gain_lo=$(pick gain_lo_db)

@@ -10,4 +10,4 @@ The block-run deck of the model (model/rdo_amp_params.spice) measures cf on its 
 
 ## Fix
 
-The model bench now reads the sizes of the fixed Cf (XCFP) and of the 20 fF bit (XCP3) from rdo_amp in the netlist under test and places those capacitors alone on its measurement node, and it fails when either line is missing. With the planted fault applied, the model's mid-code gain follows the transistors within 0.004 dB at tt, slow and fast (`signoff sim` of the model bench on a patched copy). A wrong feedback capacitor is still judged by the gain rows, because gain_hi at slow is the row that the fault fails.
+The model bench first read the sizes of the fixed Cf and of the 20 fF bit from rdo_amp in the netlist under test. That broke once the core was drawn, because the extracted netlist has neither instance. The block-run deck now holds a second rdo_amp at the mid code with its own bias, biased at the DC levels of the first one. Its inputs sit on 0 V sources, an AC source drives the opposite output, and Cf is the imaginary part of the input current at 1 kHz over the angular frequency. The figure includes every device and wire between the input and the output, and nothing is read by name. On the schematic it differs from the sum of the two capacitors by 0.05 fF, mostly from the pseudo-resistor's input unit.
