@@ -11,3 +11,9 @@ The benches stop the clock during the power-up ramp and restart it at a fixed ti
 ## Fix
 
 The selftest bench restarts its clock at 25 ms and modestep at 21 ms, and the tester raises TEST from DONE, so a late ramp only delays the test. The thd stand-ins have the core's new ports. A later change that slows the ramp must move the restart times, and a late ramp still fails loudly, as a missing measurement or a 999.
+
+## Extracted core
+
+On the first runs of the extracted core, idd printed 1 A for both modes and the channel bench's tones printed 999. The ramp ended at 13.9 ms at tt and 17.3 ms at slow, 26 % later than on the schematic (11.0 and 14.0 ms), after the clock restarts at 13 ms and 16 ms. The extraction adds about 0.4 pF of wiring to VBST, which the ramp diode discharges together with the 1 pF ramp capacitor and the copies' gates.
+
+The slower ramp was kept, because it sweeps the pseudo-resistors more gently and halves the offset that a tone leaves at fast (startsound 9.7 mV against 16.2 mV on the schematic). The restarts moved by the same 26 % and a margin: idd to 16 ms, channel and stwindow to 20 ms, modestep to 27 ms and selftest to 33 ms. The startsound restart at 20 ms already lay 2.6 ms after the latest corner.
