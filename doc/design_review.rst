@@ -6,7 +6,9 @@ requirements and the plan alone. Each finding below was shown with a failing
 case, and the plan was fixed before the first circuit. A second review of the
 plan added R1 and R2. The review of the first landed channel added L1 to L6,
 and the plan of the new DC feedback path that answers L1 and L2 was reviewed in
-turn (P1 onwards). No limit was eased for any of them.
+turn (P1 onwards). The drawn core, with its feedback array of one MIM unit, was
+reviewed on its extracted netlist (D1 onwards). No limit was eased for any of
+them.
 
 The last column names the bench or run of this project that covers the
 finding. A bench named there is listed in ``signoff/readout.toml``, and a row
@@ -91,8 +93,11 @@ that is not met yet stands in ``signoff/pending``.
      - blocks rows
      - Series MIM pairs for small trim bits leave floating nodes that make
        .op singular, and the range misses the cap-high corner.
-     - Small bits use the kit's vpp capacitors, and the array spans 0.82 to
-       1.20 of the mid code.
+     - First, small bits used the kit's vpp capacitors, which the flat
+       extraction of the drawn core does not report as devices. Bit 0 is now
+       a series pair of MIM units whose node has a reset switch to VCM, which
+       gives .op its DC path, and the array spans about 0.63 to 1.33 of the
+       mid code (``doc/notes/trim-unit-capacitor.md``).
      - Bench ``trimop`` (row ``trim_op``) at codes 0, 7, 8 and 15; ``ac``
        prints the code and its residual error.
    * - DR10
@@ -185,15 +190,19 @@ that is not met yet stands in ``signoff/pending``.
      - risks rows
      - The model bench reads Cf from instance sizes and the stab script
        splits rdo_amp by instance, which a flat extracted netlist lacks.
-     - Open until the core is drawn.
-     - ``signoff/pending`` (``stab-extracted``, ``model-params``).
+     - The stab script flattens rdo_amp itself and splits the outputs and CMC
+       by the devices on them, by net name. The model's block runs measure Cf
+       on a second copy of the block at its operating point.
+     - Benches ``stab`` and ``model`` on the extracted core in CI.
    * - L6
      - risks rows
      - Thin schematic margins that extraction can eat: the common-mode phase
        margin, the low-mode supply current and THD at slow 70 C.
-     - Re-run on the extracted core and mend the circuit and layout there.
-     - The locked rows on the extracted core; ``signoff/pending``
-       (``rdo_amp-layout``).
+     - Re-run on the extracted core. Each holds its row there (the README
+       gives the figures of the CI run), the common-mode margin with 3 to
+       4 degrees left at fast.
+     - Rows ``pm_cm_hi``, ``idd_lo``, ``thd_hi`` and ``thd_lo`` on the
+       extracted core.
    * - P1
      - blocks rows
      - With the kit's own ``sky130.lib.spice`` at ss and ss_mm (and
@@ -271,3 +280,47 @@ that is not met yet stands in ``signoff/pending``.
        corners (2.5 Tohm at fast) adds about 1 uVrms to the input, which moves
        noise_hi at fast from 8.65 to about 8.7 uVrms.
      - ``doc/notes/noise-pseudo-resistor.md``.
+   * - D1
+     - blocks rows
+     - The reset switch and the input pseudo-resistor unit were drawn as two
+       devices with two full diffusions on each input, twice the junction of
+       the schematic. At slow 70 C over 40 samples the extracted core's
+       untrimmed offset reached -45 and -53 mV against 30 mV, with a sigma of
+       18.5 mV where the schematic has 6.6 mV.
+     - Both pfets are drawn without rings and overlapped on one input column,
+       with their own well taps. A run with only the four input junctions set
+       to the schematic's size gave -15.3 to 9.0 and -17.6 to 17.3 mV.
+     - Rows ``mc_hot_offset_hi`` and ``mc_hot_offset_lo`` on the extracted
+       core.
+   * - D2
+     - minor
+     - The floating node of bit 0 ran the whole capacitor array as a shield
+       track and gathered 127 fF, so the bit was worth 3.3 fF against 12 fF
+       for bit 1, and the code steps alternated between 0.2 and 0.9 dB.
+     - Only the rails are run as shields. Both units of bit 0 sit side by side
+       in one row with their reset switch, and the node now has 8 fF.
+     - The code table that bench ``ac`` prints (0.52 to 0.69 dB steps at tt
+       from code 0).
+   * - D3
+     - minor
+     - The input tracks had unlike neighbours (VDD beside INN only), so
+       1 V of supply ripple at 1 kHz reached the differential output at
+       -5 dB at slow, -25 dB referred to the input.
+     - The input tracks run VSS, INP, VCM, INN, VSS in every row that holds
+       them. The same deck then gives -55 dB at the output (-75 dB at the
+       input).
+     - A scratch ``.ac`` run outside CI; no row judges supply rejection.
+   * - D4
+     - minor
+     - The schematic lost its wire-load estimates, so a ``--schematic`` run of
+       the core leaves out about 0.15 pF on each input and 0.45 pF on each
+       output.
+     - None. The extracted netlist carries the wiring, and every bench of the
+       core runs on it. The schematic is kept for LVS and for comparison.
+     - Every bench that uses ``rdo_amp``.
+   * - D5
+     - minor
+     - The note of the trim array counted 32 units and four dummies, where the
+       array holds 30 units and six dummies.
+     - Corrected.
+     - ``doc/notes/trim-unit-capacitor.md``.

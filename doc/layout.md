@@ -40,7 +40,7 @@ INP and INN are placed first among the trunks, with two free places on either si
 
 ## Extraction
 
-`layout/extract.tcl` flattens the GDS, extracts it with Magic with coupling capacitance and no wire resistance, and merges parallel fingers. Each merged transistor is written as one device with its total width and nf, because the kit scales mismatch with the device's own width and length. The netlist holds 173 devices and about 1,330 capacitors, against about 630 devices unmerged, and the whole-channel benches run on it in about 1.5 times their schematic time. Signoff matches it against the schematic and checks that it holds at least half of Magic's own capacitance.
+`layout/extract.tcl` flattens the GDS, extracts it with Magic with coupling capacitance and no wire resistance, and merges parallel fingers. Each merged transistor is written as one device with its total width and nf, because the kit scales mismatch with the device's own width and length. The netlist holds 173 devices and about 1,330 capacitors, against about 630 devices unmerged, and the whole-channel benches run on it in 1.1 to 1.4 times their schematic time at slow. Signoff matches it against the schematic and checks that it holds at least half of Magic's own capacitance.
 
 | Step | CPU time |
 |---|---|
