@@ -1,6 +1,6 @@
 * Mode change step of the whole channel
 .options num_threads=1
-.param trestart=27.005m tdown=28.2m tup=31.2m
+.param trestart=33.005m tdown=34.2m tup=37.2m
 .csparam vdd={vdd}
 .csparam trestart={trestart}
 .csparam tdown={tdown}
@@ -33,7 +33,7 @@ vtrim3 trim3_src 0 pwl(0 0 20u {vdd})
 
 .control
 save v(outp) v(outn) v(done) v(xdut.ramp_end) v(xdut.seg_on) v(xdut.seg_con)
-tran 1u 34.2m 0 20u
+tran 1u 40.2m 0 20u
 rusage time
 echo "modestep: transient done"
 let half = vdd / 2

@@ -1,6 +1,6 @@
 * Self-test of the whole channel
 .options num_threads=1
-.param tper=10u trestart=33.005m test_delay=6u
+.param tper=10u trestart=40.005m test_delay=6u
 .csparam vdd={vdd}
 .csparam trestart={trestart}
 
@@ -41,7 +41,7 @@ atest [test_seen] [test_src] tester_out
 
 .control
 save v(outp) v(outn) v(xdut.vcm) v(pass) v(fail) v(done) v(test) v(xdut.ramp_end) v(xdut.cmp_clk) v(xdut.cmp_lo) v(xdut.cmp_hi) v(xdut.ref_swap)
-tran 0.5u 33.9m 0 20u
+tran 0.5u 40.9m 0 20u
 rusage time
 echo "selftest: transient done"
 let half = vdd / 2

@@ -13,7 +13,7 @@ vsn sn 0 dc 0 sin(0 -20m 1k 0 0 41.4)
 * Each source gives whole pulses and adds no breakpoints after its last one, so
 * the ramp runs with no clock. The restart lies after the ramp end at slow and
 * 70 C, the latest one.
-.param trestart=20.005m
+.param trestart=25.005m
 .csparam trestart={trestart}
 vclkpowerup clk_src clk_restart pulse(0 {vdd} 25u 5n 5n 5u 10u 38)
 vclkrestart clk_restart 0 pulse(0 {vdd} {trestart} 5n 5n 5u 10u 30)
@@ -31,7 +31,7 @@ vtrim3 trim3_src 0 pwl(0 0 20u {vdd})
 
 .control
 save v(outp) v(outn) v(done) v(xdut.amp_rst) v(xdut.ramp_end) v(sp) v(sn)
-tran 1u 22.4m 0 5u
+tran 1u 27.4m 0 5u
 rusage time
 echo "startsound: transient done"
 

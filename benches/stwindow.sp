@@ -1,6 +1,6 @@
 * Self-test window with the step moved from the sensor
 .options num_threads=1
-.param tper=10u trestart=20.005m test_delay=6u
+.param tper=10u trestart=24.005m test_delay=6u
 .param tlead={tper-test_delay}
 .csparam vdd={vdd}
 .csparam trestart={trestart}
@@ -72,7 +72,7 @@ bsn sn 0 v = -({shift1}*v(step1) + {shift2}*v(step2) + {shift3}*v(step3) + {shif
 
 .control
 save v(outp) v(outn) v(pass) v(fail) v(done) v(test) v(xdut.ramp_end) v(xdut.inj_p) v(xdut.cmp_clk) v(xdut.cmp_lo) v(xdut.cmp_hi) v(xdut.ref_swap)
-tran 0.5u 20.9m 0 20u
+tran 0.5u 24.9m 0 20u
 rusage time
 echo "stwindow: transient done"
 let half = vdd / 2

@@ -19,13 +19,13 @@ module rdo_seq_tb;
   // Power-up edges, counted from the rise of RST_N
   localparam int RELEASE_EDGE = 8;
   localparam int BOOST_EDGE = 18;
-  localparam int LIMIT_EDGE = 4008;
+  localparam int LIMIT_EDGE = 6008;
   localparam int SETTLE_EDGES = 10;
 
   // Ramp lengths from the fall of PR_BOOST to the rise of RAMP_END
   // Each lies half a period off the edges, so no rise of RAMP_END races a CLK edge.
   localparam int RAMP_TYPICAL_NS = 7_005_000;
-  localparam int RAMP_LONG_NS = 20_005_000;
+  localparam int RAMP_LONG_NS = 36_005_000;
   localparam int NEVER = 0;
 
   // Detector charge time after the rise of PR_BOOST

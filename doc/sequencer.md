@@ -57,14 +57,14 @@ The counts are localparams in `rtl/rdo_seq.sv`. The ramp is counted from the rel
 | Localparam | Value | Edges |
 |---|---|---|
 | BOOST_HOLD | 10 | From the fall of AMP_RST to the fall of PR_BOOST |
-| RAMP_LIMIT | 4000 | From the fall of AMP_RST to the latest fall of PR_RAMP |
+| RAMP_LIMIT | 6000 | From the fall of AMP_RST to the latest fall of PR_RAMP |
 | RAMP_SETTLE | 10 | From the fall of PR_RAMP to the rise of DONE |
 
 The detector reads the empty ramp capacitor as an ended ramp, so RAMP_END is high after reset until the capacitor has charged under PR_BOOST. The sequencer therefore drops RAMP_END while PR_BOOST is high and takes its first sample at edge 19. RAMP_END must be low by then, one CLK period after PR_BOOST falls, or the ramp ends at edge 21.
 
 RAMP_END is not filtered. A pulse that begins and ends between two edges is missed, while a pulse that spans an edge ends the ramp, however short it is.
 
-The watchdog counts CLK edges, not time. At 100 kHz it ends the ramp 40 ms after the release of AMP_RST, which is longer than the slowest ramp of about 30 ms (slow, 70 C, with mismatch, extracted core). It is meant for a detector that never fires.
+The watchdog counts CLK edges, not time. At 100 kHz it ends the ramp 60 ms after the release of AMP_RST, which is longer than the slowest ramp of about 36 ms (slow, 70 C, with mismatch, extracted core). It is meant for a detector that never fires.
 
 You can stop CLK at any time during the ramp and every output holds, but the ramp itself is analog and runs on. RAMP_END can therefore rise while CLK is stopped. You must restart CLK for PR_RAMP to fall and DONE to rise. When RAMP_END is already high at the restart, PR_RAMP falls on the third edge after it and DONE ten edges later.
 

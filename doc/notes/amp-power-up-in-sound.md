@@ -83,3 +83,9 @@ Three failures were met on the way.
 In the whole channel, in the CI run of commit 47500bb (schematic), the startsound bench read 1.8, 2.9 and 16.2 mV over 2 to 3 ms at tt, slow and fast, and 8.6, 8.2 and 5.6 mV over the millisecond from 1 ms after DONE.
 
 Over 40 mismatch samples at slow (startsound bench with the row given 40 samples in a scratch configuration, outside CI), the 2 to 3 ms average spread from 0.03 to 23.5 mV at 0 C and from 1.3 to 8.9 mV at 70 C, and the offset after DONE reached 49.9 mV at 0 C and 29.0 mV at 70 C. The cut comes at a fixed ratio of ramp current to I1 only as far as the detector, the ramp diode and each network's I1 match, and the three networks' boosts differ by their mismatch, so the two sides freeze different fractions of the tone. 12 samples at 70 C ended their ramp after the bench's 22.4 ms. This stays open.
+
+## Fast and cold
+
+The crossing of fast transistors with 0 C, outside the locked corners, left 70.9 mV over 2 to 3 ms for the amplifier alone on the schematic, and 48.3 mV for the whole channel on the extracted core, against the 20 mV of startup_sound. The copies' current falls as the ramp capacitor's charge over n Vt, so the pseudo-resistors' corner falls as (C n Vt / t) squared and passes 1 kHz earliest, and sweeps fastest there, where Vt is least. A tone then freezes a larger share of its charge as offset.
+
+Doubling the boost copies (96 a group) left 1.1 mV at 2 to 3 ms in a scratch run of the amplifier alone at fast 0 C, but the stronger boost left 78 mV once the ramp was cut, so it was not adopted. A ramp capacitor of 1.4 pF (W=26.5) in place of 1 pF left 9.9 mV, and 1.8 pF left 2.5 mV, with the ramp ending 1.2 and 1.34 times later. The 1.4 pF capacitor was adopted, so the latest ramp end (slow 70 C with mismatch) stays near 36 ms. The watchdog RAMP_LIMIT of rdo_seq rose from 4000 to 6000 edges (60 ms at 100 kHz), and the benches restart their clocks later. In `signoff sim` runs of the startsound bench on the extracted core, the row reads 7.2 mV at fast 70 C and 11.0 mV at fast 0 C, which is now the row startup_sound_cold.

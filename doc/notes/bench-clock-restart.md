@@ -17,3 +17,7 @@ The selftest bench restarts its clock at 25 ms and modestep at 21 ms, and the te
 On the first runs of the extracted core, idd printed 1 A for both modes and the channel bench's tones printed 999. The ramp ended at 13.9 ms at tt and 17.3 ms at slow, 26 % later than on the schematic (11.0 and 14.0 ms), after the clock restarts at 13 ms and 16 ms. The extraction adds about 0.4 pF of wiring to VBST, which the ramp diode discharges together with the 1 pF ramp capacitor and the copies' gates.
 
 The slower ramp was kept, because it sweeps the pseudo-resistors more gently and halves the offset that a tone leaves at fast (startsound 9.7 mV against 16.2 mV on the schematic). The restarts moved by the same 26 % and a margin: idd to 16 ms, channel and stwindow to 20 ms, modestep to 27 ms and selftest to 33 ms. The startsound restart at 20 ms already lay 2.6 ms after the latest corner.
+
+## Larger ramp capacitor
+
+The ramp capacitor grew from 1 pF to 1.4 pF to slow the sweep at fast 0 C (`doc/notes/amp-power-up-in-sound.md`), and the ramp ends about 1.2 times later again. The restarts moved to 19 ms (idd), 24 ms (channel and stwindow), 25 ms (startsound), 33 ms (modestep) and 40 ms (selftest), each about 3 to 5 ms after the latest ramp end that its corners and samples reach.
