@@ -49,10 +49,21 @@ while mode ge 0
   ac lin 1 1u 1u
   let vd = v(outp) - v(outn)
   let r_tohm = abs(vd) / 2 / 1e12
-  if mode eq 1
-    echo "r_pseudo_tohm = $&r_tohm"
+
+  * Print it only while the amplifier holds INP and INN together
+  * An amplifier that does not respond leaves the test currents on the inputs,
+  * and its still outputs would read as no resistance at all. rdo_amp holds the
+  * inputs within 4e-4 of the output voltage at slow 0 C and at fast 70 C.
+  let vin = abs(v(inp) - v(inn))
+  let vout = abs(vd)
+  if vin ge 0.01 * vout
+    echo "op: the inputs moved $&vin V against $&vout V at the outputs, so no pseudo-resistance is read"
   else
-    echo "r_pseudo_lo_tohm = $&r_tohm"
+    if mode eq 1
+      echo "r_pseudo_tohm = $&r_tohm"
+    else
+      echo "r_pseudo_lo_tohm = $&r_tohm"
+    end
   end
 
   let mode = mode - 1

@@ -137,8 +137,10 @@ while high >= 0
     let low_db = gain[0]
     echo "stab: mode $&high, probe $&probe, $&low_db dB at 10 Hz, $&crossings crossings, $&pm degrees at $&f_unity Hz"
 
-    * Keep a margin only from a loop that starts above 0 dB and crosses once
-    if crossings <> 1 | low_db < 0
+    * Keep a margin only from a negative loop that starts above 0 dB and crosses once
+    * A positive loop reads 180 degrees more than the same loop made negative, so
+    * every figure above 180 degrees is dropped.
+    if crossings <> 1 | low_db < 0 | pm > 180
       let pm = -1000
     end
     if high = 1 & probe = 0
