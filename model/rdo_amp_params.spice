@@ -52,6 +52,10 @@ alter vcfn dc = $&offset
 let offset = v(outn) - v(vcmb)
 alter vcfo dc = $&offset
 
+* Self-test step, VSTP - VSTN at rest
+let vstep = v(vstp) - v(vstn)
+echo "vstep = $&vstep"
+
 * Capacitors at 1 kHz
 * Cf is the imaginary part of the input current, since the pseudo-resistors'
 * conductance (near 0.3 pS) is negligible there.
@@ -89,9 +93,32 @@ let gref = $gainv - 3.0103
 meas ac f_low_hi when g = gref rise = 1
 let gpr = 2 * pi * f_low_hi * $cfv
 echo "g_pr_hi = $&gpr"
-noise v(outp, outn) vsp dec 1 1k 1k 1
-let vn = onoise_spectrum * $cfv / (1e-12 + $cfv + $cxv)
-echo "noise_hi = $&vn"
+
+* Noise over 300 Hz to 10 kHz
+* The band total is referred to the differential source, as in the noise bench.
+* The density, in the plot before the totals, is referred to the OTA input
+* through the noise gain and fitted as white plus 1/f, by least squares on the
+* relative error.
+noise v(outp, outn) vsp dec 50 300 10k
+let band_uv = 1e6 * inoise_total
+echo "noise_hi_uv = $&band_uv"
+setplot previous
+let density = onoise_spectrum * $cfv / (1e-12 + $cfv + $cxv)
+let inverse = 1 / (density * density)
+let tilt = inverse / frequency
+let det = mean(inverse * inverse) * mean(tilt * tilt) - mean(inverse * tilt) * mean(inverse * tilt)
+let white = (mean(inverse) * mean(tilt * tilt) - mean(tilt) * mean(inverse * tilt)) / det
+let pink = (mean(tilt) * mean(inverse * inverse) - mean(inverse) * mean(inverse * tilt)) / det
+if pink < 0
+  let white = mean(inverse) / mean(inverse * inverse)
+  let pink = 0
+end
+let white_density = sqrt(white)
+let flicker = pink / white
+let fit_db = vecmax(abs(10 * log10((white + pink / frequency) * inverse)))
+echo "noise_hi = $&white_density"
+echo "flicker_hi = $&flicker"
+echo "fit_hi_db = $&fit_db"
 
 * Low mode
 alter vseg dc = 0
@@ -104,7 +131,6 @@ let gain = 20 * log10(abs(y))
 let cx = real((cs - cf * y) / x) - cs - cf
 echo "gain_lo_db = $&gain"
 echo "cx_lo = $&cx"
-set cxv = "$&cx"
 set gainv = "$&gain"
 ac lin 1 10 10
 let a0 = abs((v(outp) - v(outn)) / (v(inp) - v(inn)))
@@ -118,7 +144,28 @@ let gref = $gainv - 3.0103
 meas ac f_low_lo when g = gref rise = 1
 let gpr = 2 * pi * f_low_lo * $cfv
 echo "g_pr_lo = $&gpr"
-noise v(outp, outn) vsp dec 1 1k 1k 1
-let vn = onoise_spectrum * $cfv / (1e-12 + $cfv + $cxv)
-echo "noise_lo = $&vn"
+
+* Noise over the band, as in high mode
+* The model keeps the high mode's Cx in both modes, so this density is referred
+* through it too. The model's output noise then equals the block's.
+noise v(outp, outn) vsp dec 50 300 10k
+let band_uv = 1e6 * inoise_total
+echo "noise_lo_uv = $&band_uv"
+setplot previous
+let density = onoise_spectrum * $cfv / (1e-12 + $cfv + $cxv)
+let inverse = 1 / (density * density)
+let tilt = inverse / frequency
+let det = mean(inverse * inverse) * mean(tilt * tilt) - mean(inverse * tilt) * mean(inverse * tilt)
+let white = (mean(inverse) * mean(tilt * tilt) - mean(tilt) * mean(inverse * tilt)) / det
+let pink = (mean(tilt) * mean(inverse * inverse) - mean(inverse) * mean(inverse * tilt)) / det
+if pink < 0
+  let white = mean(inverse) / mean(inverse * inverse)
+  let pink = 0
+end
+let white_density = sqrt(white)
+let flicker = pink / white
+let fit_db = vecmax(abs(10 * log10((white + pink / frequency) * inverse)))
+echo "noise_lo = $&white_density"
+echo "flicker_lo = $&flicker"
+echo "fit_lo_db = $&fit_db"
 .endc

@@ -1,24 +1,35 @@
-// Model gain testbench
+// Model gain and noise testbench
 `timescale 1ns / 1ps
 
-module rdo_readout_model_tb;
+module rdo_readout_model_tb #(
+    parameter real STEP_NS = 2.0
+);
 
   localparam real PI = 3.14159265358979;
   localparam real F_TONE = 1.0e3;
   localparam real V_TONE = 10.0e-3;
-  localparam real STEP_NS = 2.0;
-  localparam integer SETTLE_STEPS = 250000;
-  localparam integer PERIOD_STEPS = 500000;
+  localparam integer SETTLE_STEPS = $rtoi(0.5e6 / STEP_NS);
+  localparam integer PERIOD_STEPS = $rtoi(1.0e6 / STEP_NS);
+
+  // Noise record, 10 us samples in half-overlapped segments of 2048
+  localparam integer DECIMATION = $rtoi(10.0e3 / STEP_NS);
+  localparam integer NOISE_SEGMENT = 2048;
+  localparam real NOISE_SETTLE_NS = 2.0e6;
+  localparam real BAND_LOW = 300.0;
+  localparam real BAND_HIGH = 10.0e3;
 
   real vsp, vsn;
   logic amp_rst, seg_on, inj_p, inj_n;
   real vout;
   integer missing;
+  integer noise_samples;
 
   rdo_readout_model #(.STEP_NS(STEP_NS)) dut (
       .vsp(vsp), .vsn(vsn), .amp_rst(amp_rst), .seg_on(seg_on),
       .inj_p(inj_p), .inj_n(inj_n), .vout_diff(vout)
   );
+
+  rdo_spectrum_probe #(.STEP_NS(STEP_NS), .DECIMATION(DECIMATION), .DEPTH(131072)) probe (.vin(vout));
 
   // Read one parameter, count it if absent
   function automatic real take(input string name);
@@ -29,6 +40,11 @@ module rdo_readout_model_tb;
       v = 0.0;
     end
     return v;
+  endfunction
+
+  // Share of the loop error that one step corrects
+  function automatic real loop_step(input real gbw);
+    return 2.0 * PI * gbw * STEP_NS * 1.0e-9 * dut.cf / (dut.CS + dut.cf + dut.cx);
   endfunction
 
   // Gain of the tone at the output, by correlation over one period
@@ -51,7 +67,22 @@ module rdo_readout_model_tb;
     gain_db = 20.0 * $log10(2.0 * $sqrt(s * s + c * c) / PERIOD_STEPS / V_TONE);
   endtask
 
-  real gain_hi, gain_lo;
+  // Input-referred noise over the band: output noise over the 1 kHz gain
+  task automatic measure_noise(input real gain_db, output real noise_uv);
+    real power;
+    vsp = 0.0;
+    vsn = 0.0;
+    amp_rst = 1;
+    #(10 * STEP_NS) amp_rst = 0;
+    #(NOISE_SETTLE_NS);
+    probe.record(noise_samples);
+    probe.analyze(NOISE_SEGMENT, noise_samples);
+    power = probe.band_power(BAND_LOW, BAND_HIGH, 1'b0, 1, 0);
+    noise_uv = 1.0e6 * $sqrt(power) / (10.0 ** (gain_db / 20.0));
+  endtask
+
+  real gain_hi, gain_lo, noise_hi, noise_lo, noise_hi_uv, noise_lo_uv;
+  real noise_ms;
 
   initial begin
     missing = 0;
@@ -71,9 +102,21 @@ module rdo_readout_model_tb;
     dut.a0_lo = take("a0_lo");
     dut.gbw_hi = take("gbw_hi");
     dut.gbw_lo = take("gbw_lo");
+    noise_hi = take("noise_hi");
+    noise_lo = take("noise_lo");
+    dut.flicker_hi = take("flicker_hi");
+    dut.flicker_lo = take("flicker_lo");
+    if (!$value$plusargs("noise_ms=%f", noise_ms)) noise_ms = 100.0;
+    noise_samples = $rtoi(noise_ms * 1.0e6 / (STEP_NS * DECIMATION));
     if (missing != 0) $fatal(1, "model_tb: %0d parameters missing", missing);
 
-    // Release reset and measure both modes
+    // Refuse a step too long for the loop
+    // Past a share of 1 the loop rings from step to step, and past 2 it diverges.
+    if (loop_step(dut.gbw_hi) > 1.0 || loop_step(dut.gbw_lo) > 1.0)
+      $fatal(1, "model_tb: a %.1f ns step is too long for a loop of %.3g and %.3g per step", STEP_NS,
+             loop_step(dut.gbw_hi), loop_step(dut.gbw_lo));
+
+    // Release reset and measure both gains with the noise off
     #(10 * STEP_NS) amp_rst = 0;
     $display("model_tb: high mode");
     measure(gain_hi);
@@ -83,6 +126,24 @@ module rdo_readout_model_tb;
 
     $display("model_gain_hi_db = %.4f", gain_hi);
     $display("model_gain_lo_db = %.4f", gain_lo);
+
+    // Measure the noise of both modes from silence
+    dut.noise_hi = noise_hi;
+    dut.noise_lo = noise_lo;
+    if (noise_ms <= 0.0) begin
+      $display("model_tb: no noise record asked");
+    end else if (noise_hi > 0.0 && noise_lo > 0.0) begin
+      $display("model_tb: noise, high mode, %.0f ms", noise_ms);
+      seg_on = 1;
+      measure_noise(gain_hi, noise_hi_uv);
+      $display("model_noise_hi_uv = %.4f", noise_hi_uv);
+      $display("model_tb: noise, low mode, %.0f ms", noise_ms);
+      seg_on = 0;
+      measure_noise(gain_lo, noise_lo_uv);
+      $display("model_noise_lo_uv = %.4f", noise_lo_uv);
+    end else begin
+      $display("model_tb: no noise density given, noise not measured");
+    end
     $finish;
   end
 
