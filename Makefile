@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GDS := build/gds/rdo_amp.gds
 EXTRACTED := build/layout/rdo_amp.spice
 
-.PHONY: all rtl layout extract layout-png channel logic flow modestep-mc crossings test sim clean
+.PHONY: all rtl layout extract layout-png datasheet channel logic flow modestep-mc crossings test sim clean
 
 # Run the whole channel at typical
 all: channel
@@ -42,6 +42,16 @@ $(EXTRACTED): $(GDS) layout/extract.tcl
 	@grep -q '^extract: wrote' build/layout/extract.log && test -s $@ || { tail -n 20 build/layout/extract.log; echo "extract: Magic did not write $@" >&2; exit 1; }
 	@echo "extract: $@, $$(grep -c '^X' $@) devices"
 
+# Draw the datasheet's plots from simulations
+# matplotlib comes from PyPI into a venv of its own under build/.
+VENV := build/venv
+$(VENV)/bin/python:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q matplotlib numpy
+
+datasheet: rtl extract layout-png $(VENV)/bin/python
+	$(VENV)/bin/python scripts/datasheet.py
+
 # Render the layout for the documents
 layout-png: $(GDS)
 	$(PYTHON_EXE) scripts/layout_png.py $(GDS) doc/rdo_amp_layout.png
@@ -64,6 +74,26 @@ flow:
 modestep-mc: rtl extract
 	@mkdir -p build/records
 	signoff sim records/modestep-mc.toml modestep --corner slow --samples 40 -j $(JOBS) --out build/records/modestep-mc | tee build/records/modestep-mc.txt
+
+# Model records, run outside CI
+.PHONY: model-noise model-snr model-steps
+MODEL_ARGS := build/records/model/tt.args
+
+# Record the model's noise against the block runs at the three corners
+model-noise: extract
+	bash model/model_records.sh noise
+
+# Keep the block parameters at tt for the model records
+$(MODEL_ARGS): $(EXTRACTED) model/rdo_amp_params.spice scripts/model_bench.sh
+	bash model/model_records.sh params tt
+
+# Record the output spectrum with a full-scale tone at tt
+model-snr: $(MODEL_ARGS)
+	bash model/model_records.sh snr
+
+# Record the mode changes and the self-test at tt
+model-steps: $(MODEL_ARGS)
+	bash model/model_records.sh steps
 
 # Crossings of the corner ranges: name, configuration, corner, supply, temperature, benches
 CROSSINGS := fasthotlow:signoff/readout.toml:fast:1.5:70:wcomp,ac,op,stab,selftest,channel \
@@ -90,12 +120,23 @@ crossings: rtl extract
 	exit $$status
 
 # Sign off every configuration, then list what is still open
+# The measurement tests run side by side, each printing its log when it ends.
+TESTS := model_tb_test thd_bench_test wcomp_bench_test stab_bench_test op_bench_test \
+  prlin_bench_test channel_bench_test stwindow_bench_test
 test: rtl extract
 	@status=0; \
 	echo "== measurement tests"; \
-	bash tests/model_tb_test.sh || status=1; \
-	bash tests/thd_bench_test.sh || status=1; \
-	bash tests/wcomp_bench_test.sh || status=1; \
+	mkdir -p build/tests; \
+	pids=""; \
+	for name in $(TESTS); do \
+	  bash tests/$$name.sh > build/tests/$$name.out 2>&1 & pids="$$pids $$!"; \
+	done; \
+	set -- $$pids; \
+	for name in $(TESTS); do \
+	  wait $$1 || status=1; \
+	  shift; \
+	  cat build/tests/$$name.out; \
+	done; \
 	for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
