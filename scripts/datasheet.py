@@ -187,7 +187,7 @@ def channel_plot(tag):
                                                 gridspec_kw={"height_ratios": [3, 1]})
     top_axis.plot(time * 1e3, diff, linewidth=0.6)
     top_axis.set_ylabel("differential output (V)")
-    top_axis.set_title("Power-up in silence, tone from 20.5 ms, low mode from 23.2 ms")
+    top_axis.set_title("Power-up in silence, then a 1 kHz tone and the change to low mode")
     top_axis.grid(True, alpha=0.3)
     for signal, label in ((ramp_end, "RAMP_END"), (done, "DONE"), (seg_on, "SEG_ON")):
         bottom_axis.plot(time * 1e3, signal, label=label)
@@ -230,10 +230,15 @@ def main():
     DOC.mkdir(parents=True, exist_ok=True)
     tag = commit()
     print(f"datasheet: plots of commit {tag}")
-    frequency_plots(tag)
-    thd_plot(tag)
-    channel_plot(tag)
-    selftest_plot(tag)
+
+    # Draw every plot, or only those named on the command line
+    plots = {"frequency": frequency_plots, "thd": thd_plot, "channel": channel_plot, "selftest": selftest_plot}
+    names = sys.argv[1:] or list(plots)
+    unknown = [name for name in names if name not in plots]
+    if unknown:
+        sys.exit(f"datasheet: no plot named {', '.join(unknown)}; the plots are {', '.join(plots)}")
+    for name in names:
+        plots[name](tag)
 
 
 if __name__ == "__main__":
