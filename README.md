@@ -22,11 +22,11 @@ This is one channel of a SKY130 MEMS-microphone interface. A fully differential 
                            +---------+  CMP_LO CMP_HI     +-----------+
 ```
 
-Every block exists as transistors and the sequencer as RTL. The charge amplifier core rdo_amp is drawn in Magic from the kit's device generators (`layout/rdo_amp.tcl`, described in `doc/layout.md`), passes DRC in KLayout's and Magic's rules and LVS, and every bench that uses it simulates its extracted netlist. The other analog blocks are simulated from their schematics. The list of what is still open is `signoff/pending`, which `make test` prints.
+Every block exists as transistors and the sequencer as RTL. The datasheet for the engineer who integrates the channel is `doc/datasheet.md`. The charge amplifier core rdo_amp is drawn in Magic from the kit's device generators (`layout/rdo_amp.tcl`, described in `doc/layout.md`), passes DRC in KLayout's and Magic's rules and LVS, and every bench that uses it simulates its extracted netlist. The other analog blocks are simulated from their schematics. The list of what is still open is `signoff/pending`, which `make test` prints.
 
 ## Results
 
-The figures below are from the CI run of commit 52abcdc (`bash .ci/run` on a clean clone with an empty HOME, 32 minutes on 8 cores), which ended SIGNOFF PASS for `signoff/amp.toml` and SIGNOFF OPEN for `signoff/readout.toml` with 49 of 51 items met and the three planted faults caught. The source column says what was simulated. Extracted means the extracted netlist of rdo_amp with the schematics of the other blocks, schematic means schematics only, and the sequencer's figures are from Icarus and the OpenROAD flow. Signoff's own table labels the channel's rows "on the schematic", because the blocks around the core are not drawn, and labels amp_gain_hi "layout". Where a row is judged at one corner, the other columns are empty.
+The figures below are from the CI run of commit fad5073 (`bash .ci/run` on a clean clone with an empty HOME, 34 minutes on 8 cores), which ended SIGNOFF PASS for `signoff/amp.toml` and SIGNOFF OPEN for `signoff/readout.toml` with 50 of 52 items met, the three planted faults caught and every measurement test passing. The source column says what was simulated. Extracted means the extracted netlist of rdo_amp with the schematics of the other blocks, schematic means schematics only, and the sequencer's figures are from Icarus and the OpenROAD flow. Signoff's own table labels the channel's rows "on the schematic", because the blocks around the core are not drawn, and labels amp_gain_hi "layout". Where a row is judged at one corner, the other columns are empty.
 
 | Row | Limit | tt | slow | fast | Bench | Source | State |
 |---|---|---|---|---|---|---|---|
@@ -49,15 +49,16 @@ The figures below are from the CI run of commit 52abcdc (`bash .ci/run` on a cle
 | selftest, mc_selftest, mc_hot_selftest | passes | 1 | 1, and 40 of 40 samples at 0 C and at 70 C | 1 | selftest | extracted | met |
 | st_catch_high, st_catch_low | 1 | 1, 1 | 1, 1 | 1, 1 | stwindow | extracted | met |
 | model_gain | 0.2 dB | 0.0055 | 0.0086 | 0.0122 | model | model against extracted | met |
-| mode_step, mode_settle (stretch) | 10 mV, 1 ms | 2.3 mV, 0.045 ms | 3.5 mV, 0.045 ms | 3.0 mV, 0.045 ms | modestep | extracted | met |
+| mode_step, mode_settle (stretch) | 10 mV, 1 ms | 2.3 mV, 0.045 ms | 3.4 mV, 0.045 ms | 3.0 mV, 0.045 ms | modestep | extracted | met |
 | mc_mode_step, mc_mode_settle (stretch) | 10 mV, 1 ms, 40 samples | | 0.79 to 37.0 mV, 0.044 to 0.046 ms | | modestep | extracted | step missed in 24 samples |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic | Icarus | met |
-| flow_violations, setup, hold, derate | 0, 0 ns, 0 ns, 5 % | 0, 7996 ns, 0.175 ns, 5 % | | | flow | OpenROAD | met |
+| flow_violations, setup, hold, derate | 0, 0 ns, 0 ns, 5 % | 0, 7996 ns, 0.144 ns, 5 % | | | flow | OpenROAD | met |
 | input_dc, mc_input_dc (project) | 50 mV | 5.5 | 0.5, and 27.4 worst of 40 samples | 2.4 | op | extracted | met |
 | olg_rest, olg_swing (project) | 80, 70 dB at slow | | 72.9, 69.3 | | olg | extracted | open |
 | pr_swing (project) | at least 1 Tohm over +/-0.2 V | 4.2 | 5.1 | 2.0 | prlin | extracted | met |
 | pr_max (project) | at most 10 Tohm at 0 and 70 C | 4.4, 2.8 | 5.1, 2.8 | 3.4, 2.6 | op | extracted | met |
-| startup_sound (project) | 20 mV, 2 to 3 ms after power-up in sound | 6.6 | 2.3 | 9.6 | startsound | extracted | met |
+| startup_sound (project) | 20 mV, 2 to 3 ms after power-up in sound | 4.7 | 1.4 | 7.2 | startsound | extracted | met |
+| startup_sound_cold (project) | the same at fast transistors and 0 C | | | 11.0 | startsound | extracted | met |
 | trim_op (project) | converges | 1 | 1 | 1 | trimop | extracted | met |
 | selftest_cm (project) | 25 mV | 17.1 | 7.9 | 22.0 | selftest | extracted | met |
 | wcomp trip errors (project) | 10 mV at 1.5 V | 0.25, 0.75 | 0.25, 0.75 | 0.25, 0.75 | wcomp | schematic | met |
@@ -71,20 +72,20 @@ The OTA's open-loop gain misses its project rows after four recorded attempts (s
 
 Extraction moved the thinnest margins as follows, against the schematic of the previous CI run. The common-mode phase margin at fast fell from 51.2 to 48.5 deg, idd_lo stayed at 38.2 uA, and THD at slow 70 C stayed at -62.6 dB (-62.7 dB). The worst untrimmed offset over the 40 samples at slow 70 C is 29.97 mV against 30 mV, with a spread (sigma 7.8 mV) close to the schematic's 6.6 mV. Which sample is worst depends on the order of the devices in the netlist, so any change of the layout draws new samples. The self-test's output common mode at fast reads 22.0 mV against 25 mV. noise_hi rose from 8.65 to 9.33 uVrms at fast, because the wiring adds about 0.15 pF to each input.
 
-The extraction adds about 0.4 pF to the ramp node VBST, so the power-up ramp ends 26 % later than on the schematic (11.6 to 17.4 ms on the corners, up to 29.9 ms over the mismatch samples at slow 70 C), and the benches restart their clocks later (`doc/notes/bench-clock-restart.md`). DONE rises 12 to 13 CLK edges after the ramp end.
+The extraction adds about 0.4 pF to the ramp node VBST, and the ramp capacitor grew from 1 to 1.4 pF so that the sweep is slow enough at fast 0 C (`doc/notes/amp-power-up-in-sound.md`). The power-up ramp now ends 13.9 to 21.4 ms after power-up on the corners, and up to 37.0 ms over the mismatch samples at slow 70 C, so the watchdog of rdo_seq rose to 6000 edges and the benches restart their clocks later (`doc/notes/bench-clock-restart.md`). DONE rises 12 to 13 CLK edges after the ramp end.
 
 | Step | CPU time |
 |---|---|
 | `make layout` (Magic, layout script) | 5.0 s |
 | `make extract` (Magic, flat extraction) | 3.6 s |
 | LVS and extraction inside `signoff run` | 6 s |
-| Slowest extracted bench: stwindow at tt, each of its five transients | 100 to 128 s |
+| Slowest extracted bench: selftest at tt | 140 s |
 
 ### The start-up in sound
 
 Each side's DC path is one input unit in a VCM well and one output unit in the output's well, with gate networks that run at 41 pA or more, so junction leakage at 70 C no longer sets the output's DC level (`doc/notes/amp-pseudo-resistor-hot.md`). The path reads 2.6 to 5.1 Tohm on the corners at 0 and 70 C. `.noise` leaves the pseudo-resistors' own noise out, and a hand estimate adds about 1 uVrms at fast (`doc/notes/noise-pseudo-resistor.md`).
 
-After every power-up reset the pseudo-resistors are boosted and ramped back, and a detector in rdo_bias ends the ramp. CLK may stop while the ramp runs, but it must run for DONE to rise (`doc/sequencer.md`). With a full-scale 1 kHz tone from time zero, the differential output averages 6.6, 2.3 and 9.6 mV over 2 to 3 ms at tt, slow and fast, and 19.6, 21.2 and 6.7 mV over the millisecond from 1 ms after DONE (startsound bench, `done_sound_mv`, no row). Over 40 mismatch samples at slow, in a run of the startsound bench on the schematic outside CI, the 2 to 3 ms average reached 23.5 mV at 0 C, and that case is listed in `signoff/pending`. Until DONE the channel high-passes the tone, so you must wait for DONE before you rely on its gain. The self-test started at DONE reads steps of 389.5 to 393.2, 377.8 to 380.2 and 400.2 to 405.2 mV at tt, slow and fast, and 374.5 to 382.7 mV over the mismatch samples at slow 0 and 70 C, against a window of 356.5 mV to 448.8 mV.
+After every power-up reset the pseudo-resistors are boosted and ramped back, and a detector in rdo_bias ends the ramp. CLK may stop while the ramp runs, but it must run for DONE to rise (`doc/sequencer.md`). With a full-scale 1 kHz tone from time zero, the differential output averages 4.7, 1.4 and 7.2 mV over 2 to 3 ms at tt, slow and fast, and 11.0 mV at fast 0 C, and 11.7, 14.1 and 40.8 mV over the millisecond from 1 ms after DONE (startsound bench, `done_sound_mv`, no row). Over 40 mismatch samples at slow, in `signoff sim` runs of the startsound bench outside CI, the 2 to 3 ms average reaches 5.0 mV at 0 C and 3.8 mV at 70 C. Until DONE the channel high-passes the tone, so you must wait for DONE before you rely on its gain. The self-test started at DONE reads steps of 389.5 to 393.2, 377.8 to 380.2 and 400.2 to 405.2 mV at tt, slow and fast, and 374.5 to 382.7 mV over the mismatch samples at slow 0 and 70 C, against a window of 356.5 mV to 448.8 mV.
 
 ### CPU time of the whole-channel benches
 
@@ -92,15 +93,15 @@ Each figure is the ngspice analysis time that the deck prints with `rusage time`
 
 | Bench | CPU time at slow |
 |---|---|
-| channel (power-up, ramp, tone, mode change) | 66 s |
-| selftest | 74 s, and 60 to 106 s for each of the 80 mismatch samples at 0 and 70 C |
-| stwindow | 45 to 66 s for each of its five transients |
-| modestep | 68 s, and 66 to 103 s for each of the 40 mismatch samples |
-| startsound | 57 s |
-| thd | 19 to 32 s for each mode and temperature |
-| wcomp | 8 to 15 s for each run and sample |
+| channel (power-up, ramp, tone, mode change) | 92 s |
+| selftest | 110 s, and 56 to 116 s for each of the 80 mismatch samples at 0 and 70 C |
+| stwindow | 63 to 74 s for each of its five transients |
+| modestep | 53 s, and 50 to 80 s for each of the 40 mismatch samples |
+| startsound | 48 s |
+| thd | 21 to 39 s for each mode and temperature |
+| wcomp | 8 to 9 s for each run and sample |
 
-The idd bench, a transient at tt only, took 82 s. The whole CI run took 32 minutes on 8 cores.
+The idd bench, a transient at tt only, took 115 s. The measurement tests in `tests/` run side by side before the sign-off and took about 3 minutes. The whole CI run took 34 minutes on 8 cores.
 
 ## Running it
 
@@ -118,7 +119,7 @@ bash .ci/run
 
 to install the packages that CI needs and run the tests (`make test`). `make test` draws and extracts the core, runs the measurement checks in `tests/`, then `signoff run` on each configuration in `signoff/` (`readout.toml` for the channel and `amp.toml` for the drawn core), and prints `signoff/pending`. The last line of `signoff run` is its verdict. Only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and it is what the channel reaches today.
 
-To run one bench at one corner, use `make sim BENCH=ac CORNER=slow`. `make layout` writes `build/gds/rdo_amp.gds`, `make extract` writes the netlist that the benches simulate (`build/layout/rdo_amp.spice`), and `make layout-png` renders `doc/rdo_amp_layout.png` with KLayout's Python module (`$PYTHON_EXE`). Other targets are `make logic` (the sequencer's testbenches), `make flow` (the OpenROAD flow) and `make modestep-mc` (the mode step over 40 mismatch samples at slow into `build/records`, which CI now also runs through the stretch rows mc_mode_step and mc_mode_settle).
+To run one bench at one corner, use `make sim BENCH=ac CORNER=slow`. `make layout` writes `build/gds/rdo_amp.gds`, `make extract` writes the netlist that the benches simulate (`build/layout/rdo_amp.spice`), and `make layout-png` renders `doc/rdo_amp_layout.png` with KLayout's Python module (`$PYTHON_EXE`). `make datasheet` draws the plots of `doc/datasheet.md` from its own simulations (matplotlib from PyPI, into `build/venv`). `make model-noise`, `make model-snr` and `make model-steps` write the model's records in `records/`. Other targets are `make logic` (the sequencer's testbenches), `make flow` (the OpenROAD flow) and `make modestep-mc` (the mode step over 40 mismatch samples at slow into `build/records`, which CI now also runs through the stretch rows mc_mode_step and mc_mode_settle).
 
 ## Layout of the repository
 
@@ -131,5 +132,6 @@ To run one bench at one corner, use `make sim BENCH=ac CORNER=slow`. `make layou
 | `benches/` | ngspice decks and bench scripts, one per bench name of `signoff/readout.toml` |
 | `flow/`, `scripts/` | The OpenROAD flow of the sequencer and the command benches |
 | `signoff/` | The sign-off configurations of the channel and the core, the project's copies of the locked limits and the pending list |
-| `doc/` | The design review table, the sequencer's cycle counts, the layout of the core and a note for each design failure |
+| `doc/` | The datasheet, the design review table, the sequencer's cycle counts, the layout of the core and a note for each design failure |
+| `records/` | Records too long for CI, from the model and from mismatch runs, each with the target that makes it |
 | `tests/` | Checks of the project's own measurement code |

@@ -36,9 +36,9 @@ The channel contains the charge amplifier rdo_amp (two OTA segments, common-mode
 
 ### Power-up
 
-Hold RST_N low until VDD is up and CLK has given at least one rising edge. When you release RST_N, the sequencer resets the amplifier, holds its pseudo-resistors at their lowest value for 10 edges and then lets an analog ramp return them to their normal value of 2.5 to 5 Tohm. The amplifier settles in silence within 0.14 ms, but it high-passes the input until the ramp has ended. A detector ends the ramp 12 to 17 ms after power-up on the corners, and up to 30 ms at slow 70 C with mismatch, and DONE rises 12 to 13 CLK edges later. You must wait for DONE before you rely on the gain. CLK may stop while the ramp runs, but it must run for DONE to rise.
+Hold RST_N low until VDD is up and CLK has given at least one rising edge. When you release RST_N, the sequencer resets the amplifier, holds its pseudo-resistors at their lowest value for 10 edges and then lets an analog ramp return them to their normal value of 2.5 to 5 Tohm. The amplifier settles in silence within 0.14 ms, but it high-passes the input until the ramp has ended. A detector ends the ramp 14 to 21 ms after power-up on the corners, and up to 37 ms at slow 70 C with mismatch, and DONE rises 12 to 13 CLK edges later. If the detector never fires, a watchdog ends the ramp after 6000 CLK edges (60 ms). You must wait for DONE before you rely on the gain. CLK may stop while the ramp runs, but it must run for DONE to rise.
 
-A tone that already plays at power-up leaves little offset, because the ramp sweeps the pseudo-resistors down through the audio band. With a 40 mV peak tone from time zero, the output averages under 10 mV over 2 to 3 ms after power-up on the corners.
+A tone that already plays at power-up leaves little offset, because the ramp sweeps the pseudo-resistors down through the audio band. With a 40 mV peak tone from time zero, the output averages at most 11 mV over 2 to 3 ms after power-up on the corners and at fast 0 C, and at most 5 mV over mismatch at slow. The offset that such a tone leaves 1 ms after DONE is 12 to 41 mV on the corners, and it decays with the pseudo-resistors' time constant.
 
 ### Changing mode
 
@@ -54,7 +54,7 @@ Raise TEST after DONE. The sequencer resets the amplifier, forces the mid trim c
 
 ## Performance
 
-The figures below come from the CI run of commit 52abcdc (`signoff run` of `signoff/readout.toml`, spec/table.md). Extracted means the extracted layout of rdo_amp with the schematics of the other analog blocks, schematic means schematics only, and model means the real-number model. Slow is ss at 1.5 V and 0 C, fast is ff at 1.95 V and 70 C, both with the passives at their matching extremes, and tt is 1.8 V and 27 C.
+The figures below come from the CI run of commit fad5073 (`signoff run` of `signoff/readout.toml`, spec/table.md). Extracted means the extracted layout of rdo_amp with the schematics of the other analog blocks, schematic means schematics only, and model means the real-number model. Slow is ss at 1.5 V and 0 C, fast is ff at 1.95 V and 70 C, both with the passives at their matching extremes, and tt is 1.8 V and 27 C.
 
 | Parameter | Condition | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|---|
@@ -68,7 +68,8 @@ The figures below come from the CI run of commit 52abcdc (`signoff run` of `sign
 | Phase margin, common-mode loop | high and low mode | 49.9, 63.2 deg | 53.8, 65.2 deg | 48.5, 63.2 deg | 45 deg | extracted |
 | Supply current | high and low mode, after DONE | 63.4, 38.2 uA | | | 70, 40 uA | extracted |
 | Start-up in silence | supply ramp to settled output | 0.135 ms | 0.135 ms | 0.135 ms | 2 ms | extracted |
-| Mode-change step | silent input | 2.3 mV | 3.5 mV | 3.0 mV | 10 mV (stretch) | extracted |
+| Mode-change step | silent input | 2.3 mV | 3.4 mV | 3.0 mV | 10 mV (stretch) | extracted |
+| Start-up in sound | 2 to 3 ms, 40 mV peak tone from power-up | 4.7 mV | 1.4 mV | 7.2 mV, and 11.0 mV at 0 C | 20 mV | extracted |
 | Gain over mismatch | 40 samples at 0 C and 70 C | | 20.14 to 20.20 dB | | 19.5 to 20.5 dB | extracted |
 | Untrimmed output offset | 40 samples at 0 C, high and low mode | | -1.7 to 2.0, -2.7 to 4.7 mV | | 30 mV | extracted |
 | Untrimmed output offset | 40 samples at 70 C, high and low mode | | -7.8 to 14.2, -12.7 to 29.97 mV | | 30 mV | extracted |
@@ -76,6 +77,9 @@ The figures below come from the CI run of commit 52abcdc (`signoff run` of `sign
 | Self-test steps | four steps at the strobes | 389.5 to 393.2 mV | 377.8 to 380.2 mV | 400.2 to 405.2 mV | 356.5 to 448.8 mV | extracted |
 | Comparator trip error | 1.5 V, and 40 samples at slow | 0.25, 0.75 mV | worst 3.75 mV | 0.25, 0.75 mV | 10 mV | schematic |
 | Model agreement | gain at 1 kHz, worse mode | 0.006 dB | 0.009 dB | 0.012 dB | 0.2 dB | model against extracted |
+| Model noise agreement | 300 Hz to 10 kHz, both modes | -0.28, +0.14 dB | -0.26, +0.17 dB | -0.31, +0.09 dB | 1 dB | model against extracted, `records/model-noise.md` |
+| Signal-to-noise ratio | 0.8 Vpp, 300 Hz to 10 kHz and A-weighted, high mode | 70.6, 70.2 dB | | | | model, `records/model-snr.md` |
+| Signal-to-noise ratio | the same, low mode | 67.9, 67.6 dB | | | | model, `records/model-snr.md` |
 
 ## Curves
 
@@ -95,15 +99,13 @@ The channel bench stops CLK between power-up and 24 ms to save simulation time, 
 
 ## Open rows
 
-These rows of the specification or of the project are not met, and they stand in `signoff/pending`.
+These rows are not met. The two open-loop gain rows stand in `signoff/pending` after four recorded attempts, and the mismatch row of the mode step is a stretch row, which gates nothing.
 
 | Row | Figure | Limit |
 |---|---|---|
 | OTA open-loop gain at rest (project) | 72.9 dB at slow | 80 dB |
 | OTA open-loop gain at 0.2 V swing (project) | 69.3 dB at slow | 70 dB |
 | Mode-change step over 40 mismatch samples (stretch) | up to 37.0 mV at slow | 10 mV |
-| Tone at power-up over 40 mismatch samples (project, outside CI) | 23.5 mV at slow 0 C, on the schematic | 20 mV |
-| Tone at power-up at fast and 0 C (project, outside CI) | 70.9 mV for the amplifier alone, on the schematic | 20 mV |
 
 Note that the untrimmed offset over mismatch at 70 C reaches 29.97 mV against its 30 mV limit, and the common-mode phase margin at fast is 3.5 deg above its limit.
 
