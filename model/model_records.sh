@@ -91,7 +91,7 @@ record_noise() {
   echo "model records: model noise at tt over $long_ms ms"
   rm -f "$long"
   if [ -f "$work/tt.args" ]; then
-    iverilog -g2012 -P rdo_readout_model_tb.STEP_NS=50 -o "$work/noise_long.vvp" \
+    iverilog -g2012 -I model -P rdo_readout_model_tb.STEP_NS=50 -o "$work/noise_long.vvp" \
       model/rdo_readout_model.sv model/rdo_spectrum_probe.sv model/rdo_readout_model_tb.sv &&
       # shellcheck disable=SC2046
       timed "$long" "$work/noise_long.cpu" vvp -n "$work/noise_long.vvp" $(cat "$work/tt.args") +noise_ms=$long_ms
@@ -175,7 +175,7 @@ record_noise() {
 
 # Compile one of the model's own testbenches
 compile() {
-  iverilog -g2012 -o "$work/$1.vvp" model/rdo_readout_model.sv model/rdo_spectrum_probe.sv "model/$1.sv"
+  iverilog -g2012 -I model -o "$work/$1.vvp" model/rdo_readout_model.sv model/rdo_spectrum_probe.sv "model/$1.sv"
 }
 
 # Record the signal-to-noise ratio with a full-scale tone at tt

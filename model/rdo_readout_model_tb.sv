@@ -31,21 +31,8 @@ module rdo_readout_model_tb #(
 
   rdo_spectrum_probe #(.STEP_NS(STEP_NS), .DECIMATION(DECIMATION), .DEPTH(131072)) probe (.vin(vout));
 
-  // Read one parameter, count it if absent
-  function automatic real take(input string name);
-    real v;
-    if (!$value$plusargs({name, "=%f"}, v)) begin
-      $display("model_tb: parameter %s is missing", name);
-      missing = missing + 1;
-      v = 0.0;
-    end
-    return v;
-  endfunction
-
-  // Share of the loop error that one step corrects
-  function automatic real loop_step(input real gbw);
-    return 2.0 * PI * gbw * STEP_NS * 1.0e-9 * dut.cf / (dut.CS + dut.cf + dut.cx);
-  endfunction
+  localparam string TB_NAME = "model_tb";
+  `include "rdo_readout_tb_block.svh"
 
   // Gain of the tone at the output, by correlation over one period
   task automatic measure(output real gain_db);
@@ -94,27 +81,10 @@ module rdo_readout_model_tb #(
     seg_on = 1;
 
     // Load block parameters
-    dut.cf = take("cf");
-    dut.cx = take("cx");
-    dut.cinj = take("cinj");
-    dut.g_pr = take("g_pr");
-    dut.a0_hi = take("a0_hi");
-    dut.a0_lo = take("a0_lo");
-    dut.gbw_hi = take("gbw_hi");
-    dut.gbw_lo = take("gbw_lo");
-    noise_hi = take("noise_hi");
-    noise_lo = take("noise_lo");
-    dut.flicker_hi = take("flicker_hi");
-    dut.flicker_lo = take("flicker_lo");
+    load_block(noise_hi, noise_lo);
     if (!$value$plusargs("noise_ms=%f", noise_ms)) noise_ms = 100.0;
     noise_samples = $rtoi(noise_ms * 1.0e6 / (STEP_NS * DECIMATION));
-    if (missing != 0) $fatal(1, "model_tb: %0d parameters missing", missing);
-
-    // Refuse a step too long for the loop
-    // Past a share of 1 the loop rings from step to step, and past 2 it diverges.
-    if (loop_step(dut.gbw_hi) > 1.0 || loop_step(dut.gbw_lo) > 1.0)
-      $fatal(1, "model_tb: a %.1f ns step is too long for a loop of %.3g and %.3g per step", STEP_NS,
-             loop_step(dut.gbw_hi), loop_step(dut.gbw_lo));
+    check_block();
 
     // Release reset and measure both gains with the noise off
     #(10 * STEP_NS) amp_rst = 0;

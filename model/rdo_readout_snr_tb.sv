@@ -29,21 +29,8 @@ module rdo_readout_snr_tb;
 
   rdo_spectrum_probe #(.STEP_NS(STEP_NS), .DECIMATION(DECIMATION), .DEPTH(LENGTH)) probe (.vin(vout));
 
-  // Share of the loop error that one step corrects
-  function automatic real loop_step(input real gbw);
-    return 2.0 * PI * gbw * STEP_NS * 1.0e-9 * dut.cf / (dut.CS + dut.cf + dut.cx);
-  endfunction
-
-  // Read one parameter, count it if absent
-  function automatic real take(input string name);
-    real v;
-    if (!$value$plusargs({name, "=%f"}, v)) begin
-      $display("snr_tb: parameter %s is missing", name);
-      missing = missing + 1;
-      v = 0.0;
-    end
-    return v;
-  endfunction
+  localparam string TB_NAME = "snr_tb";
+  `include "rdo_readout_tb_block.svh"
 
   // Drive the tone from the source every step, from zero phase at its start
   always #(STEP_NS) begin
@@ -122,21 +109,8 @@ module rdo_readout_snr_tb;
     tone_hz = tone_bin / (SEGMENT * DECIMATION * STEP_NS * 1.0e-9);
 
     // Load block parameters
-    dut.cf = take("cf");
-    dut.cx = take("cx");
-    dut.cinj = take("cinj");
-    dut.g_pr = take("g_pr");
-    dut.a0_hi = take("a0_hi");
-    dut.a0_lo = take("a0_lo");
-    dut.gbw_hi = take("gbw_hi");
-    dut.gbw_lo = take("gbw_lo");
-    noise_hi = take("noise_hi");
-    noise_lo = take("noise_lo");
-    dut.flicker_hi = take("flicker_hi");
-    dut.flicker_lo = take("flicker_lo");
-    if (missing != 0) $fatal(1, "snr_tb: %0d parameters missing", missing);
-    if (loop_step(dut.gbw_hi) > 1.0 || loop_step(dut.gbw_lo) > 1.0)
-      $fatal(1, "snr_tb: a %.1f ns step is too long for this loop", STEP_NS);
+    load_block(noise_hi, noise_lo);
+    check_block();
 
     seg_on = 1;
     run_mode("hi");

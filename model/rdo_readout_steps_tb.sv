@@ -15,27 +15,15 @@ module rdo_readout_steps_tb;
   logic amp_rst, seg_on, inj_p, inj_n;
   real vout;
   integer missing;
+  real noise_hi, noise_lo;
 
   rdo_readout_model #(.STEP_NS(STEP_NS)) dut (
       .vsp(vsp), .vsn(vsn), .amp_rst(amp_rst), .seg_on(seg_on),
       .inj_p(inj_p), .inj_n(inj_n), .vout_diff(vout)
   );
 
-  // Share of the loop error that one step corrects
-  function automatic real loop_step(input real gbw);
-    return 2.0 * PI * gbw * STEP_NS * 1.0e-9 * dut.cf / (dut.CS + dut.cf + dut.cx);
-  endfunction
-
-  // Read one parameter, count it if absent
-  function automatic real take(input string name);
-    real v;
-    if (!$value$plusargs({name, "=%f"}, v)) begin
-      $display("steps_tb: parameter %s is missing", name);
-      missing = missing + 1;
-      v = 0.0;
-    end
-    return v;
-  endfunction
+  localparam string TB_NAME = "steps_tb";
+  `include "rdo_readout_tb_block.svh"
 
   // Mean output over a window from now on
   task automatic average(input real length_ns, output real mean);
@@ -94,22 +82,11 @@ module rdo_readout_steps_tb;
     seg_on = 1;
 
     // Load block parameters
-    dut.cf = take("cf");
-    dut.cx = take("cx");
-    dut.cinj = take("cinj");
+    load_block(noise_hi, noise_lo);
+    dut.noise_hi = noise_hi;
+    dut.noise_lo = noise_lo;
     dut.vstep = take("vstep");
-    dut.g_pr = take("g_pr");
-    dut.a0_hi = take("a0_hi");
-    dut.a0_lo = take("a0_lo");
-    dut.gbw_hi = take("gbw_hi");
-    dut.gbw_lo = take("gbw_lo");
-    dut.noise_hi = take("noise_hi");
-    dut.noise_lo = take("noise_lo");
-    dut.flicker_hi = take("flicker_hi");
-    dut.flicker_lo = take("flicker_lo");
-    if (missing != 0) $fatal(1, "steps_tb: %0d parameters missing", missing);
-    if (loop_step(dut.gbw_hi) > 1.0 || loop_step(dut.gbw_lo) > 1.0)
-      $fatal(1, "steps_tb: a %.1f ns step is too long for this loop", STEP_NS);
+    check_block();
 
     // Start in high mode and settle
     #(10 * STEP_NS) amp_rst = 0;

@@ -66,7 +66,7 @@ echo "$args" > "$run/model.args"
 echo "model: real-number model in Icarus" >&2
 sources="model/rdo_readout_model.sv model/rdo_spectrum_probe.sv model/rdo_readout_model_tb.sv"
 # shellcheck disable=SC2086
-iverilog -g2012 -o "$run/model.vvp" $sources
+iverilog -g2012 -I model -o "$run/model.vvp" $sources
 # shellcheck disable=SC2086
 vvp -n "$run/model.vvp" $args +noise_ms=0 > "$run/model.log" 2>&1 || { echo "model: the model run failed, see model.log" >&2; exit 1; }
 model_hi=$(awk '$1 == "model_gain_hi_db" && $2 == "=" { print $3 }' "$run/model.log")
@@ -78,7 +78,7 @@ model_lo=$(awk '$1 == "model_gain_lo_db" && $2 == "=" { print $3 }' "$run/model.
 # 25 times as long for the 100 ms records.
 echo "model: model noise in Icarus" >&2
 # shellcheck disable=SC2086
-iverilog -g2012 -P rdo_readout_model_tb.STEP_NS=50 -o "$run/noise.vvp" $sources
+iverilog -g2012 -I model -P rdo_readout_model_tb.STEP_NS=50 -o "$run/noise.vvp" $sources
 # shellcheck disable=SC2086
 vvp -n "$run/noise.vvp" $args +noise_ms=100 > "$run/noise.log" 2>&1 || { echo "model: the model's noise run failed, see noise.log" >&2; exit 1; }
 model_noise_hi=$(awk '$1 == "model_noise_hi_uv" && $2 == "=" { print $3 }' "$run/noise.log")

@@ -6,9 +6,9 @@ work=build/tests/model
 mkdir -p "$work"
 sources="model/rdo_readout_model.sv model/rdo_spectrum_probe.sv model/rdo_readout_model_tb.sv"
 # shellcheck disable=SC2086
-iverilog -g2012 -o "$work/model.vvp" $sources || exit 1
+iverilog -g2012 -I model -o "$work/model.vvp" $sources || exit 1
 # shellcheck disable=SC2086
-iverilog -g2012 -P rdo_readout_model_tb.STEP_NS=50 -o "$work/noise.vvp" $sources || exit 1
+iverilog -g2012 -I model -P rdo_readout_model_tb.STEP_NS=50 -o "$work/noise.vvp" $sources || exit 1
 failures=0
 
 # Run the model and compare one figure with an expected value
