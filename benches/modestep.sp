@@ -1,28 +1,51 @@
 * Mode change step of the whole channel
 .options num_threads=1
-.param trestart=33.005m tdown=34.2m tup=37.2m
+.param tper=10u trun=7.3m
 .csparam vdd={vdd}
-.csparam trestart={trestart}
-.csparam tdown={tdown}
-.csparam tup={tup}
 
 * Supply and silent sensor
 vsup vdd 0 dc 0 pwl(0 0 20u {vdd})
 vsp sp 0 dc 0
 vsn sn 0 dc 0
 
-* Clock over power-up, from after the ramp end to DONE, and around both mode changes
-* Each source gives whole pulses and adds no breakpoints after its last one, so
-* the ramp and the measurement windows run with no clock. The restart lies after
-* the ramp end at slow and 0 C with mismatch, the latest one.
-vclkpowerup clk_src clk_restart pulse(0 {vdd} 25u 5n 5n 5u 10u 38)
-vclkrestart clk_restart clk_down pulse(0 {vdd} {trestart} 5n 5n 5u 10u 50)
-vclkdown clk_down clk_up pulse(0 {vdd} {tdown-5u} 5n 5n 5u 10u 21)
-vclkup clk_up 0 pulse(0 {vdd} {tup-5u} 5n 5n 5u 10u 21)
+* Clock over power-up, 22 edges after RST_N, and in three bursts from the ramp end
+* The bursts cover DONE and both mode changes, so the ramp and the measurement
+* windows run with no clock. tdown lies 1.195 ms and tup 4.195 ms after the ramp end.
+vclkpowerup clk_src clk_restart pulse(0 {vdd} 25u 5n 5n {tper/2} {tper} 26)
+.include restart_clock.spice
+aend0 ramp_seen end0 delay_end0
+.model delay_end0 d_buffer rise_delay=0.2m fall_delay=1n
+astart1 ramp_seen start1 delay_start1
+.model delay_start1 d_buffer rise_delay=1.19m fall_delay=1n
+aend1 ramp_seen end1 delay_end1
+.model delay_end1 d_buffer rise_delay=1.31m fall_delay=1n
+astart2 ramp_seen start2 delay_start2
+.model delay_start2 d_buffer rise_delay=4.19m fall_delay=1n
+aend2 ramp_seen end2 delay_end2
+.model delay_end2 d_buffer rise_delay=4.31m fall_delay=1n
+aend0inv end0 end0_b burst_invert
+aend1inv end1 end1_b burst_invert
+aend2inv end2 end2_b burst_invert
+.model burst_invert d_inverter
+awindow0 [ramp_seen end0_b] window0_b burst_nand
+awindow1 [start1 end1_b] window1_b burst_nand
+awindow2 [start2 end2_b] window2_b burst_nand
+aburst [window0_b window1_b window2_b] clk_run burst_nand
+.model burst_nand d_nand
 
 * Pins, high mode to low mode 1 us after tdown and back 1 us after tup, mid trim code
+* The low-mode window subtracts the supply from the MODE source.
+adown ramp_seen mode_down delay_down
+.model delay_down d_buffer rise_delay=1.196m fall_delay=1n
+aup ramp_seen mode_up delay_up
+.model delay_up d_buffer rise_delay=4.196m fall_delay=1n
+aupinv mode_up mode_up_b burst_invert
+alow [mode_down mode_up_b] mode_low mode_and
+.model mode_and d_and
+amodeout [mode_low] [mode_drop] mode_out
+.model mode_out dac_bridge out_low=0 out_high={-vdd} t_rise=10n t_fall=10n
 vrst rstn_src 0 pwl(0 0 50u 0 50.01u {vdd})
-vmode mode_src 0 pwl(0 0 20u {vdd} {tdown+1u} {vdd} {tdown+1.01u} 0 {tup+1u} 0 {tup+1.01u} {vdd})
+vmode mode_src mode_drop pwl(0 0 20u {vdd})
 vtest test_src 0 dc 0
 vtrim0 trim0_src 0 dc 0
 vtrim1 trim1_src 0 dc 0
@@ -32,18 +55,26 @@ vtrim3 trim3_src 0 pwl(0 0 20u {vdd})
 .include readout_fixture.spice
 
 .control
-save v(outp) v(outn) v(done) v(xdut.ramp_end) v(xdut.seg_on) v(xdut.seg_con)
-tran 1u 40.2m 0 20u
+save v(outp) v(outn) v(done) v(xdut.ramp_end) v(xdut.seg_on) v(xdut.seg_con) v(seen) v(run_end)
+
+* Stop the run once the timer has run out, or at 60 ms for a ramp that never ends
+let half = vdd / 2
+stop when v(run_end) > $&half
+tran 1u 60m 0 20u
 rusage time
 echo "modestep: transient done"
-let half = vdd / 2
 let vd = v(outp) - v(outn)
 
-* Report the ramp end against the clock restart
-let ramp_high = (v(xdut.ramp_end) gt half) * (time gt 400u)
+* Report the ramp end and place both changes after it
+let ramp_high = (v(xdut.ramp_end) gt half) * (time gt 1m)
 let ramp_end_ms = 1e3 * vecmin(time + 1 - ramp_high)
-let restart_ms = 1e3 * trestart
-echo "modestep: ramp end at $&ramp_end_ms ms, clock restart at $&restart_ms ms"
+let seen_high = v(seen) gt half
+let restart = vecmin(time + 1 - seen_high)
+let restart_ms = 1e3 * restart
+let stop_ms = 1e3 * vecmax(time)
+echo "modestep: ramp end at $&ramp_end_ms ms, clock restart at $&restart_ms ms, run stopped at $&stop_ms ms"
+let tdown = restart + 1.195m
+let tup = restart + 4.195m
 
 * Check power-up and both segment changes
 meas tran done_up when v(done)=half rise=1

@@ -1,21 +1,22 @@
 * Self-test of the whole channel
 .options num_threads=1
-.param tper=10u trestart=40.005m test_delay=6u
+* The run ends 0.65 ms after the ramp end, 0.1 ms after the last figure it reads.
+.param tper=10u test_delay=6u trun=0.65m
 .csparam vdd={vdd}
-.csparam trestart={trestart}
 
 * Supply and silent sensor
 vsup vdd 0 dc 0 pwl(0 0 20u {vdd})
 vsp sp 0 dc 0
 vsn sn 0 dc 0
 
-* Clock over power-up and again from after the ramp end to the end of the run
-* Each source gives whole pulses and adds no breakpoints after its last one, so
-* the ramp runs with no clock. The restart lies after the ramp end at slow and
-* 70 C with mismatch, the latest one. A ramp that ends up to 0.25 ms after the
-* restart only delays DONE and the test, which still fit in the run.
-vclkpowerup clk_src clk_restart pulse(0 {vdd} 25u 5n 5n {tper/2} {tper} 38)
-vclkrestart clk_restart 0 pulse(0 {vdd} {trestart} 5n 5n {tper/2} {tper} 90)
+* Clock over power-up, 22 edges after RST_N, and again from the ramp end
+* The pulse source adds no breakpoints after its last pulse, so the ramp runs with
+* no clock. The restart follows RAMP_END, read inside the channel, so every run
+* simulates only its own ramp and no clock cycle before its end.
+vclkpowerup clk_src clk_restart pulse(0 {vdd} 25u 5n 5n {tper/2} {tper} 26)
+.include restart_clock.spice
+arunbuf ramp_seen clk_run run_buffer
+.model run_buffer d_buffer
 
 * Pins, high mode
 vrst rstn_src 0 pwl(0 0 50u 0 50.01u {vdd})
@@ -40,18 +41,23 @@ atest [test_seen] [test_src] tester_out
 .include readout_fixture.spice
 
 .control
-save v(outp) v(outn) v(xdut.vcm) v(pass) v(fail) v(done) v(test) v(xdut.ramp_end) v(xdut.cmp_clk) v(xdut.cmp_lo) v(xdut.cmp_hi) v(xdut.ref_swap)
-tran 0.5u 40.9m 0 20u
+save v(outp) v(outn) v(xdut.vcm) v(pass) v(fail) v(done) v(test) v(xdut.ramp_end) v(xdut.cmp_clk) v(xdut.cmp_lo) v(xdut.cmp_hi) v(xdut.ref_swap) v(seen) v(run_end)
+
+* Stop the run once the timer has run out, or at 60 ms for a ramp that never ends
+let half = vdd / 2
+stop when v(run_end) > $&half
+tran 0.5u 60m 0 20u
 rusage time
 echo "selftest: transient done"
-let half = vdd / 2
 let vd = v(outp) - v(outn)
 
-* Report the ramp end against the clock restart
-let ramp_high = (v(xdut.ramp_end) gt half) * (time gt 400u)
+* Report the ramp end and the clock restart
+let ramp_high = (v(xdut.ramp_end) gt half) * (time gt 1m)
 let ramp_end_ms = 1e3 * vecmin(time + 1 - ramp_high)
-let restart_ms = 1e3 * trestart
-echo "selftest: ramp end at $&ramp_end_ms ms, clock restart at $&restart_ms ms"
+let run_high = v(seen) gt half
+let restart_ms = 1e3 * vecmin(time + 1 - run_high)
+let stop_ms = 1e3 * vecmax(time)
+echo "selftest: ramp end at $&ramp_end_ms ms, clock restart at $&restart_ms ms, run stopped at $&stop_ms ms"
 
 * Find the test start, the first sample with TEST high
 let test_high = v(test) gt half

@@ -71,7 +71,7 @@ XRPC RPRE IPRP VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 p
 XRPD RPRE IPRP VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit
 XRPS VBST PRBB RPRE VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ charge switch, long so its leakage at 70 C stays below the ramp current
 XRD VBST VBST VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ramp diode, one finger of the boost copies
-XRC VBST VSS sky130_fd_pr__cap_mim_m3_1 W=26.5 L=26.5 $ 1.4 pF, with the core's 0.4 pF of wiring slows the sweep enough at fast 0 C
+XRC VBST VSS sky130_fd_pr__cap_mim_m3_1 W=35 L=35 $ 2.45 pF, slows the sweep enough at fast 0 C for a tone at any phase
 XRCT VBST PRREB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cut, long for the same reason
 
 * Ramp end

@@ -29,6 +29,9 @@ sed -e 's|^\.include \.\./ip/readout\.spice|.include readout_top.spice|' -e "s|\
   benches/readout_fixture.spice > "$run_dir/readout_fixture.spice"
 grep -q '^\.include readout_top\.spice' "$run_dir/readout_fixture.spice" || fail "the fixture does not include the top level"
 
+# Copy the clock restart that some decks include
+cp benches/restart_clock.spice "$run_dir/" || fail "cannot copy benches/restart_clock.spice"
+
 # Build a run deck from a deck body and extra lines on stdin
 make_deck() {
   local source=$1 name=$2
@@ -184,8 +187,45 @@ run_stwindow() {
   echo "catch_low = $(printf '%s\n' "$catch_low" | tail -n 1)"
 }
 
+# Power up with a tone playing, at four phases of the tone at the release
+# Only the first run goes on past DONE, because the settled tone does not depend
+# on the phase. Each run is its own ngspice process, since d_cosim runs once.
+run_startsound() {
+  local k phase name tone sound gain worst_sound=0 worst_gain=0 done_tone
+  for k in 0 1 2 3; do
+    phase=$(calc "41.4 + 90 * $k")
+    name=startsound$k
+    if [ "$k" -eq 0 ]; then
+      echo ".param tone_phase=$phase tstop=60m" | make_deck benches/startsound.sp "$name"
+    else
+      echo ".param tone_phase=$phase tstop=3m" | make_deck benches/startsound.sp "$name"
+    fi
+    run_deck "$name"
+    if [ "$k" -eq 0 ]; then
+      local item value
+      for item in done_us done_sound_mv done_tone_mv; do
+        value=$(figure "$name" $item) || exit 1
+        echo "$item = $value"
+      done
+      done_tone=$(figure "$name" done_tone_mv) || exit 1
+    fi
+    tone=$(figure "$name" tone_mv) || exit 1
+    sound=$(figure "$name" sound_mv) || exit 1
+    gain=$(calc "20 * log($tone / $done_tone) / log(10)")
+    phase=$(figure "$name" phase_at_release_deg) || exit 1
+    echo "channel_bench: phase $phase deg at the release, tone $tone mV, offset $sound mV, gain $gain dB" >&2
+    echo "sound${k}_mv = $sound"
+    echo "gain${k}_db = $gain"
+    [ "$(calc "($sound > $worst_sound)")" = 1 ] && worst_sound=$sound
+    [ "$(calc "($gain * $gain > $worst_gain * $worst_gain)")" = 1 ] && worst_gain=$gain
+  done
+  echo "startup_sound_mv = $worst_sound"
+  echo "startup_gain_db = $worst_gain"
+}
+
 case $bench in
   channel) run_channel ;;
   stwindow) run_stwindow ;;
+  startsound) run_startsound ;;
   *) fail "unknown bench '$bench'" ;;
 esac

@@ -91,3 +91,41 @@ The crossing of fast transistors with 0 C, outside the locked corners, left 70.9
 Doubling the boost copies (96 a group) left 1.1 mV at 2 to 3 ms in a scratch run of the amplifier alone at fast 0 C, but the stronger boost left 78 mV once the ramp was cut, so it was not adopted. A ramp capacitor of 1.4 pF (W=26.5) in place of 1 pF left 9.9 mV, and 1.8 pF left 2.5 mV, with the ramp ending 1.2 and 1.34 times later. The 1.4 pF capacitor was adopted, so the latest ramp end (slow 70 C with mismatch) stays near 36 ms. The watchdog RAMP_LIMIT of rdo_seq rose from 4000 to 6000 edges (60 ms at 100 kHz), and the benches restart their clocks later. In `signoff sim` runs of the startsound bench on the extracted core, the row reads 7.2 mV at fast 70 C and 11.0 mV at fast 0 C, which is now the row startup_sound_cold.
 
 Over 40 mismatch samples at slow, on the extracted core with the 1.4 pF ramp capacitor (startsound bench with 40 samples, `signoff sim` outside CI), the 2 to 3 ms average reaches 5.0 mV at 0 C and 3.8 mV at 70 C, against 23.5 and 8.9 mV on the schematic with 1 pF, so the case is closed. The offset one millisecond after DONE still reaches 35 mV at 0 C, which no row judges. At 70 C the bench's clock restart at 25 ms comes before the ramp end of most samples, so their DONE and that offset were not measured there.
+
+## Start-up within 2 ms, with a tone at any phase
+
+### Failure
+
+The row startup_gain asks that the 1 kHz gain over 2 to 3 ms after power-up is within 1 dB of the settled gain, with the tone playing from time zero. The startsound bench now also runs the start at four phases of the tone at the release (90, 180, 270 and 0 degrees) and judges startup_sound at the worst one. With the 1.4 pF ramp capacitor the amplifier alone (extracted core, scratch deck run through `signoff sim`) read the following, as the worst phase's offset over 2 to 3 ms and the gain over 2 to 3 ms against the tone 14 to 16 ms after power-up.
+
+| Condition | Offset, worst phase | Gain over 2 to 3 ms |
+|---|---|---|
+| tt, 27 C | 6.9 mV | -15.3 to -17.4 dB |
+| slow, 0 C | 4.0 mV | -11.9 to -12.7 dB |
+| fast, 70 C | 11.1 mV | -15.9 to -17.9 dB |
+| fast, 0 C | 49.8 mV | -4.6 to -6.5 dB |
+
+The whole channel at fast and 0 C printed 49.4 mV and -6.6 dB, so startup_sound_cold was met only at the single phase that the bench ran before.
+
+### Cause
+
+An .ac run of the amplifier with the ramp diode's current forced from outside measured the high-pass corner against that current. From 5 to 20 pA the corner rises as the current to the power 2.4, because both network nodes are boosted and the Ib node's boost runs into the follower's 3 nA. At 10 pA the corner reads 99 Hz at fast 70 C, 120 Hz at fast 0 C, 140 Hz at tt, 218 Hz at slow 70 C and 224 Hz at slow 0 C. The diode discharges the ramp node as C n Vt / t, and the node holds about 1.8 pF of copy gates and wiring besides the ramp capacitor, so the corner falls roughly as t to the power -2.4.
+
+Every sweep fast enough to bring the gain within 1 dB by 2 ms passes 1 kHz between 1 and 1.5 ms, and leaves 30 to 90 mV of the tone frozen on Cf at the worst phase. The frozen offset changes sign with the tone's phase, so it is the tone's value at the moment the sweep outruns the corner. The pseudo-resistor pair carries at most its bias current once a few n Vt lie across it, while the output swings 200 mV a side, so the offset decays several times more slowly than the small-signal corner implies. A behavioural model with a saturating feedback current left 20 to 90 mV for every law from 1/t to t^-2.4, against 5 to 25 mV with a linear one.
+
+### Attempts
+
+Each row gives the worst offset over the four phases and the gain over 2 to 3 ms at tt, slow, fast and fast 0 C, from the amplifier alone with the reset released 135 us after power-up.
+
+| Attempt | Offset, worst phase (mV) | Gain over 2 to 3 ms (dB) | Ramp end |
+|---|---|---|---|
+| 1. Ramp diode of three fingers, detector of 16 copies, so the copies carry a third of the diode current | 32.1, 12.4, 64.6, 29.7 | -0.22 to -0.28, -0.15 to -0.22, -0.36 to -0.58, -0.22 to -0.29 | 8.1 to 12.8 ms |
+| 2. Ramp diode of two fingers | 64.0, 41.2, 73.5, 40.2 | -1.7 to -2.2, -1.6 to -2.0, -2.2 to -2.9, -0.4 to -0.7 | 11.6 to 15.7 ms |
+| 3. Boost copies of the Ib nodes cut from 48 to 8 fingers (schematic copy of the core), for a law closer to 1/t | 25.4, 8.2, 64.1, 86.2 | -0.01 to 0.07, 0 to 0.2, -0.05 to 0, 0 to 0.07 | 6.9 to 15.5 ms |
+| 4. With 2.45 pF, a 41 pA sink from the pseudo-resistor line on the ramp node, for an earlier end | 11.6, 5.1, 27.7, 109.7 | -13 to -16, -12 to -13, -10 to -14, -1.9 to -3.4 | 4.3 to 6.9 ms |
+| 5. Ramp capacitor 1.8 pF | 7.4 at fast, 33.2 at fast 0 C | -19 to -21 at fast, -6.7 to -8.9 at fast 0 C | 11.5 to 15.9 ms |
+| 6. Ramp capacitor 2.45 pF (adopted) | 2.1, 2.1, 4.0, 15.7 | -20, -13, -24, -10 to -12 | 13.7 ms at fast 0 C, 29 to 30 ms at slow |
+
+A seventh measurement drove only the I1 nodes' copies, with the Ib nodes unboosted. The corner then stops rising at 70 Hz at slow and 300 Hz at tt, because the follower's shift of about n Vt ln 91 stays between the replica and the gate line, so the network cannot reach the corner that 2 ms needs without its Ib boost.
+
+No setting of the present network meets both rows. The 2.45 pF capacitor is adopted, because it keeps startup_sound and startup_sound_cold met at the worst phase, and startup_gain stays in signoff/pending. A network whose boost moves the corner as 1/t through 3 ms and whose pseudo-resistor stays linear over the output swing is the open design step.
