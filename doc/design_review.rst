@@ -7,8 +7,8 @@ case, and the plan was fixed before the first circuit. A second review of the
 plan added R1 and R2. The review of the first landed channel added L1 to L6,
 and the plan of the new DC feedback path that answers L1 and L2 was reviewed in
 turn (P1 onwards). The drawn core, with its feedback array of one MIM unit, was
-reviewed on its extracted netlist (D1 onwards). No limit was eased for any of
-them.
+reviewed on its extracted netlist (D1 onwards), and the review of the drawn
+core and the datasheet added L10. No limit was eased for any of them.
 
 The last column names the bench or run of this project that covers the
 finding. A bench named there is listed in ``signoff/readout.toml``, and a row
@@ -324,3 +324,17 @@ that is not met yet stands in ``signoff/pending``.
        array holds 30 units and six dummies.
      - Corrected.
      - ``doc/notes/trim-unit-capacitor.md``.
+   * - L10
+     - risks rows
+     - The OTA core has a recorded second operating point, with the outputs at
+       ground, the folding nodes near 0.08 V and the CMFB pairs off, seen in a
+       scratch variant and in 3 of 40 mismatch samples of an earlier design.
+       No bench started the amplifier from it, and no circuit excludes it.
+     - None in the circuit. Started from that state, the drawn core leaves it
+       within 0.53 us at every corner, at slow 70 C, at fast 0 C and in each
+       of 40 mismatch samples at slow, so no start-up guard was added (note
+       "Start-up from the collapsed state").
+     - Bench ``collapse`` with the project row ``collapse_cm`` at every
+       corner. The 40 samples at slow are a ``signoff sim`` run outside CI,
+       where the figure reaches 26.42 mV because three samples already rest
+       24.4 to 26.8 mV from VCM.

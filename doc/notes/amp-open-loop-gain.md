@@ -14,4 +14,4 @@ Not found yet. The same collapse shows in the adopted design in 3 of 40 mismatch
 
 ## Fix
 
-The second operating point has not been seen since the CMFB was rebuilt with degenerated sinks: all 40 mismatch samples of the mc bench at slow settle correctly (gain 20.07 to 20.11 dB in high mode), and the power-up transients of the channel bench settle at every corner. No start-up circuit was added, so the state is not excluded by design. The gain figures of later attempts are in the note on the OTA's open-loop gain.
+The second operating point has not been seen since the CMFB was rebuilt with degenerated sinks: all 40 mismatch samples of the mc bench at slow settle correctly (gain 20.07 to 20.11 dB in high mode), and the power-up transients of the channel bench settle at every corner. No start-up circuit was added, so the state is not excluded by design. The collapse testbench now starts the drawn core from that state, and the core leaves it at every corner and in 40 mismatch samples at slow (see the note on the start-up from the collapsed state). The gain figures of later attempts are in the note on the OTA's open-loop gain.
