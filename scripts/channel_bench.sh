@@ -93,6 +93,14 @@ calc() {
   awk "BEGIN { printf \"%.6g\", $1 }"
 }
 
+# Read one flag from a run log, which must be exactly 0 or 1
+flag() {
+  local value
+  value=$(figure "$1" "$2") || exit 1
+  [ "$(calc "($value == 0 || $value == 1)")" = 1 ] || fail "$1 printed $2 = $value, which is not 0 or 1"
+  calc "$value"
+}
+
 # Run the self-test with sensor steps that scale each output step by a gain
 # in dB, and print the catch flag of that direction
 # The first run sizes the sensor steps from the mid-code gain at 1 kHz. A second
@@ -127,9 +135,8 @@ run_moved() {
   done
   name=${name}_final
 
-  local caught judged moved
-  caught=$(figure "$name" fail_latched) || exit 1
-  caught=${caught%%.*}
+  local caught judged moved low high
+  caught=$(flag "$name" fail_latched) || exit 1
   for k in 1 2 3 4; do
     value=$(figure "$name" "out${k}_mv") || exit 1
     moved=$(calc "20 * log(($value) / (${nominal[$k]})) / log(10)")
@@ -137,8 +144,9 @@ run_moved() {
 
     # Count the catch only where the step really moved by about 3 dB
     [ "$(calc "($moved - $moved_db < 0.5 && $moved - $moved_db > -0.5)")" = 1 ] || caught=0
-    judged="$(figure "$name" "judged_lo$k") $(figure "$name" "judged_hi$k")" || exit 1
-    judged=$(echo "$judged" | sed 's/\.0*//g')
+    low=$(flag "$name" "judged_lo$k") || exit 1
+    high=$(flag "$name" "judged_hi$k") || exit 1
+    judged="$low $high"
     echo "channel_bench: $name step $k moved to $value mV, judged bits $judged" >&2
     [ "$judged" = "$bits" ] || caught=0
   done
@@ -171,8 +179,7 @@ run_stwindow() {
   echo "step_lo_neg_mv = ${nominal[4]#-}"
   flip=$(figure nominal flip_error_us) || exit 1
   [ "$(calc "($flip < 1 && $flip > -1)")" = 1 ] || fail "the first flip is $flip us off the documented edge"
-  nominal_pass=$(figure nominal pass) || exit 1
-  nominal_pass=${nominal_pass%%.*}
+  nominal_pass=$(flag nominal pass) || exit 1
   echo "nominal_pass = $nominal_pass"
 
   local catch_high catch_low

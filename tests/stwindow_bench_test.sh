@@ -25,6 +25,35 @@ run_stwindow() {
   return 0
 }
 
+# Run the stwindow bench on a copy of the project whose deck carries a planted bug
+# The amplifier is the ideal stand-in, and the copy holds what the bench reads.
+run_planted() {
+  local name=$1 patch=$2 copy="$work/$1.root" status
+  echo "stwindow test: running planted bug $name"
+  rm -rf "${copy:?}" "$work/$name.log"
+  mkdir -p "$copy/build"
+  cp -r benches ip scripts signoff tests "$copy/" && cp -r build/rtl "$copy/build/" || return 1
+  if ! (cd "$copy" && patch -p1 -s < "$patch" && bash tests/standin_config.sh rdo_amp "$ideal" "$name.toml"); then
+    echo "stwindow test: the $name copy could not be set up"
+    return 1
+  fi
+  (cd "$copy" && signoff sim "$name.toml" stwindow --corner tt --samples 0 -j 1 --out run) > "$work/$name.log" 2>&1
+  status=$?
+  echo "stwindow test: signoff sim exited with $status, log in $work/$name.log"
+  grep '^stwindow tt' "$work/$name.log"
+  return 0
+}
+
+# Start a job once fewer than TEST_JOBS are running
+# Set TEST_JOBS lower on a machine that other simulations share.
+TEST_JOBS=${TEST_JOBS:-6}
+start() {
+  while [ "$(jobs -rp | wc -l)" -ge "$TEST_JOBS" ]; do
+    wait -n
+  done
+  "$@" &
+}
+
 # Print one figure of the bench's result line
 figure() {
   sed -nE "s/^stwindow tt: (.*, )?$2=([-+0-9.eE]+)(,.*)?$/\2/p" "$work/$1.log"
@@ -67,14 +96,17 @@ ratio_db() {
   awk -v a="$first" -v b="$second" 'BEGIN { if (a > 0 && b > 0) printf "%.4f", 20 * log(a / b) / log(10) }'
 }
 
-# Run the four stand-ins side by side, each with one thread
+# Run the stand-ins and the planted bugs side by side, each with one thread
 ideal=tests/cases/stwindow_standin_ideal.spice
-run_stwindow steps tests/cases/stwindow_standin_steps.spice > "$work/steps.out" 2>&1 &
-run_stwindow high "$ideal" tests/cases/stwindow_standin_high.spice > "$work/high.out" 2>&1 &
-run_stwindow low "$ideal" tests/cases/stwindow_standin_low.spice > "$work/low.out" 2>&1 &
-run_stwindow frozen tests/cases/channel_standin_frozen.spice > "$work/frozen.out" 2>&1 &
+start run_stwindow steps tests/cases/stwindow_standin_steps.spice > "$work/steps.out" 2>&1
+start run_stwindow high "$ideal" tests/cases/stwindow_standin_high.spice > "$work/high.out" 2>&1
+start run_stwindow low "$ideal" tests/cases/stwindow_standin_low.spice > "$work/low.out" 2>&1
+start run_stwindow frozen tests/cases/channel_standin_frozen.spice > "$work/frozen.out" 2>&1
+for name in missing garbled; do
+  start run_planted "judged_$name" "$PWD/tests/cases/stwindow_judged_$name.patch" > "$work/judged_$name.out" 2>&1
+done
 wait
-cat "$work/steps.out" "$work/high.out" "$work/low.out" "$work/frozen.out"
+cat "$work"/{steps,high,low,frozen,judged_missing,judged_garbled}.out
 
 # Amplifier with unequal gains for each mode and polarity
 standin=tests/cases/stwindow_standin_steps.spice
@@ -124,6 +156,25 @@ for item in catch_high catch_low; do
   got=$(figure frozen "$item")
   if [ -n "$got" ]; then
     echo "stwindow test: MISS, the frozen stand-in printed $item = $got"
+    failures=$((failures + 1))
+  fi
+done
+
+# A judged bit that is missing or not 0 or 1 must fail the bench, not read as no catch
+for entry in "missing:printed 0 'judged_lo1' lines" "garbled:printed judged_hi2 = 2, which is not 0 or 1"; do
+  name=judged_${entry%%:*}
+  reason=${entry#*:}
+  for item in catch_high catch_low; do
+    got=$(figure "$name" "$item")
+    if [ -n "$got" ]; then
+      echo "stwindow test: MISS, the $name copy printed $item = $got"
+      failures=$((failures + 1))
+    fi
+  done
+  if grep -rqF -- "$reason" "$work/$name.root/run/spec/stwindow" 2>/dev/null; then
+    echo "stwindow test: $name failed the bench, as it must ($reason)"
+  else
+    echo "stwindow test: MISS, the $name copy did not fail the bench with '$reason'"
     failures=$((failures + 1))
   fi
 done
