@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GDS := build/gds/rdo_amp.gds
 EXTRACTED := build/layout/rdo_amp.spice
 
-.PHONY: all rtl layout extract layout-png datasheet channel logic flow modestep-mc crossings test sim clean
+.PHONY: all rtl layout extract layout-png datasheet channel logic flow modestep-mc startsound-tones crossings test sim clean
 
 # Run the whole channel at typical
 all: channel
@@ -74,6 +74,20 @@ flow:
 modestep-mc: rtl extract
 	@mkdir -p build/records
 	signoff sim records/modestep-mc.toml modestep --corner slow --samples 40 -j $(JOBS) --out build/records/modestep-mc | tee build/records/modestep-mc.txt
+
+# Record the offsets that 100 Hz and 300 Hz tones leave at power-up, outside CI
+startsound-tones: rtl extract
+	@mkdir -p build/records/startsound-tones
+	@status=0; \
+	for freq in 100 300; do \
+	  for corner in tt slow fast; do \
+	    echo "== startsound with a $$freq Hz tone at $$corner"; \
+	    signoff sim $(CONFIG) startsound --corner $$corner --at tone_freq=$$freq --samples 0 -j 1 \
+	      --out build/records/startsound-tones/$${freq}_$$corner > build/records/startsound-tones/$${freq}_$$corner.txt 2>&1 || status=1; \
+	    grep -E '^startsound ' build/records/startsound-tones/$${freq}_$$corner.txt || status=1; \
+	  done; \
+	done; \
+	exit $$status
 
 # Model records, run outside CI
 .PHONY: model-noise model-snr model-steps

@@ -60,7 +60,7 @@ save v(outp) v(outn) v(done) v(xdut.ramp_end) v(xdut.seg_on) v(xdut.seg_con) v(s
 * Stop the run once the timer has run out, or at 60 ms for a ramp that never ends
 let half = vdd / 2
 stop when v(run_end) > $&half
-tran 1u 60m 0 20u
+tran 1u 60m 0 50u
 rusage time
 echo "modestep: transient done"
 let vd = v(outp) - v(outn)

@@ -5,18 +5,23 @@
 vsup vdd 0 dc 0 pwl(0 0 20u {vdd})
 
 * Sensor tone from time zero, 40 mV peak differential
-* A phase of 41.4 degrees puts the tone's peak at the release of AMP_RST, 8 edges
-* after RST_N (135 us). The bench script sets tone_phase and the run's end, tstop.
+* A phase of 41.4 degrees puts a 1 kHz tone's peak at the release of AMP_RST, 8 edges
+* after RST_N (135 us). The bench script sets tone_freq, tone_phase and the run's
+* end, tstop. The settled window after DONE is one tone period, or 1 ms at 1 kHz
+* and above.
+.param tone_window={max(1m, 1/tone_freq)}
+.csparam tone_freq={tone_freq}
+.csparam tone_window={tone_window}
 .csparam tone_phase={tone_phase}
 .csparam tstop={tstop}
 .csparam vdd={vdd}
-vsp sp 0 dc 0 sin(0 20m 1k 0 0 {tone_phase})
-vsn sn 0 dc 0 sin(0 -20m 1k 0 0 {tone_phase})
+vsp sp 0 dc 0 sin(0 20m {tone_freq} 0 0 {tone_phase})
+vsn sn 0 dc 0 sin(0 -20m {tone_freq} 0 0 {tone_phase})
 
 * Clock over power-up, 22 edges after RST_N, and again from the ramp end
-* A run that reaches the ramp end stops 2.25 ms after it, which covers DONE and
-* the millisecond from 1 ms after DONE.
-.param tper=10u trun=2.25m
+* A run that reaches the ramp end stops 1.25 ms and one settled window after it,
+* which covers DONE and the window from 1 ms after DONE.
+.param tper=10u trun={1.25m + tone_window}
 vclkpowerup clk_src clk_restart pulse(0 {vdd} 25u 5n 5n {tper/2} {tper} 26)
 .include restart_clock.spice
 arunbuf ramp_seen clk_run run_buffer
@@ -47,7 +52,7 @@ let release_us = release * 1e6
 echo "release_us = $&release_us"
 
 * Tone phase at the release, 90 degrees is its peak
-let phase_deg = 360 * ((release * 1k + tone_phase / 360) - floor(release * 1k + tone_phase / 360))
+let phase_deg = 360 * ((release * tone_freq + tone_phase / 360) - floor(release * tone_freq + tone_phase / 360))
 echo "phase_at_release_deg = $&phase_deg"
 
 * Differential output over one period from 2 ms
@@ -74,12 +79,12 @@ let restart_ms = 1e3 * vecmin(time + 1 - run_high)
 let stop_ms = 1e3 * vecmax(time)
 echo "startsound: ramp end at $&ramp_end_ms ms, clock restart at $&restart_ms ms, run stopped at $&stop_ms ms"
 
-* Settled tone and offset over the millisecond from 1 ms after DONE
+* Settled tone and offset over the window from 1 ms after DONE
 meas tran done_rise when v(done)=half rise=1
 let done_us = done_rise * 1e6
 echo "done_us = $&done_us"
 let sound_from = done_rise + 1m
-let sound_to = done_rise + 2m
+let sound_to = done_rise + 1m + tone_window
 meas tran done_offset avg vd from=$&sound_from to=$&sound_to
 meas tran done_peak max vd from=$&sound_from to=$&sound_to
 meas tran done_trough min vd from=$&sound_from to=$&sound_to

@@ -77,7 +77,7 @@ save v(outp) v(outn) v(pass) v(fail) v(done) v(test) v(xdut.ramp_end) v(xdut.inj
 * Stop the run once the timer has run out, or at 60 ms for a ramp that never ends
 let half = vdd / 2
 stop when v(run_end) > $&half
-tran 0.5u 60m 0 20u
+tran 0.5u 60m 0 100u
 rusage time
 echo "stwindow: transient done"
 let vd = v(outp) - v(outn)

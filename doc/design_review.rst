@@ -338,3 +338,63 @@ that is not met yet stands in ``signoff/pending``.
        corner. The 40 samples at slow are a ``signoff sim`` run outside CI,
        where the figure reaches 26.42 mV because three samples already rest
        24.4 to 26.8 mV from VCM.
+   * - L7
+     - blocks rows
+     - With a 40 mV peak 1 kHz tone from power-up, the channel amplified by
+       only 4 to 7 dB over 2 to 3 ms at tt, slow and fast. The boost ramp held
+       the high-pass corner near 5 kHz at 2 ms, and the ramp ended 10 to
+       22 ms after power-up, so the start-up row, judged in silence, hid it.
+     - Not met. Six recorded attempts (note "Power-up in sound") show that the
+       boosted network sweeps its corner as t^-2.4 and freezes 30 to 90 mV of
+       the tone on Cf whenever it brings the gain within 1 dB by 2 ms. The
+       ramp capacitor grew to 2.45 pF, which keeps the offset rows met at the
+       worst phase, and startup_gain stands in ``signoff/pending``.
+     - Row ``startup_gain`` (bench ``startsound``, every corner), pending.
+   * - L9
+     - risks rows
+     - Every whole-channel transient simulated the whole ramp before its
+       event, with clock restarts placed after the latest ramp end of any
+       sample, and clock bursts longer than the logic needs.
+     - The selftest, stwindow, modestep and startsound benches restart their
+       clock when RAMP_END rises, read inside the channel, and stop a fixed
+       time later, so each run simulates only its own ramp. The power-up
+       clock gives 26 pulses and the modestep bursts cover only DONE and each
+       mode change.
+     - The README's table of CPU times, from one CI run.
+   * - S1
+     - risks rows
+     - The window of 100 to 300 Hz for the corner at 2 ms was placed too low,
+       and the plan's estimate assumed a linear feedback path.
+     - The plan gives 150 to 400 Hz. The built network's pseudo-resistors
+       saturate over the output swing, and every sweep that reached the gain
+       left more offset than the linear estimate (note "Power-up in sound").
+     - Rows ``startup_gain`` and ``startup_sound``.
+   * - S2
+     - risks rows
+     - One tone phase hid the worst case. At fast 0 C the phase that the bench
+       ran left 10.9 mV, and the phases 90 degrees either side 46.2 and
+       49.4 mV, over the 20 mV of startup_sound_cold.
+     - The bench runs the start at four phases of the tone at the release and
+       prints the worst. The 2.45 pF ramp capacitor brought the worst phase at
+       fast 0 C to 15.4 mV.
+     - Rows ``startup_sound`` and ``startup_sound_cold``.
+   * - S3
+     - risks rows
+     - A corner that follows a power of a diode ramp spreads with the ramp
+       capacitor and n Vt. At 10 pA of forced ramp current the corner already
+       spreads from 99 to 224 Hz over the five corner and temperature
+       crossings.
+     - Not fixed. The spread is recorded in the note "Power-up in sound".
+     - Row ``startup_gain``, pending.
+   * - S4
+     - not a fault of the built design
+     - A boost after every reset would ruin the self-test's steps.
+     - Only the power-up reset starts the boost, as built.
+     - Benches ``selftest`` and ``stwindow``.
+   * - S5
+     - minor
+     - Tones below 1 kHz leave larger offsets at power-up, which decay with
+       R x Cf.
+     - Recorded for 100 Hz and 300 Hz tones by ``make startsound-tones``, in
+       the note "Power-up in sound" and the datasheet.
+     - ``make startsound-tones``, outside CI.

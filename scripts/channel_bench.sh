@@ -195,17 +195,19 @@ run_stwindow() {
 }
 
 # Power up with a tone playing, at four phases of the tone at the release
+# The tone is 1 kHz unless the run sets parameter tone_freq in hertz.
 # Only the first run goes on past DONE, because the settled tone does not depend
 # on the phase. Each run is its own ngspice process, since d_cosim runs once.
 run_startsound() {
   local k phase name tone sound gain worst_sound=0 worst_gain=0 done_tone
+  local freq=${SIGNOFF_TONE_FREQ:-1000}
   for k in 0 1 2 3; do
     phase=$(calc "41.4 + 90 * $k")
     name=startsound$k
     if [ "$k" -eq 0 ]; then
-      echo ".param tone_phase=$phase tstop=60m" | make_deck benches/startsound.sp "$name"
+      echo ".param tone_freq=$freq tone_phase=$phase tstop=60m" | make_deck benches/startsound.sp "$name"
     else
-      echo ".param tone_phase=$phase tstop=3m" | make_deck benches/startsound.sp "$name"
+      echo ".param tone_freq=$freq tone_phase=$phase tstop=3m" | make_deck benches/startsound.sp "$name"
     fi
     run_deck "$name"
     if [ "$k" -eq 0 ]; then
