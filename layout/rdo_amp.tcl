@@ -595,9 +595,9 @@ row 0 {} {
   {nl XCMFB_M4 {w 0.5 l 4 nf 1} {D XCMFB_REF G VCM S XCMFB_TAIL2 B VSS}}
   {nl XCMFB_M3 {w 0.5 l 4 nf 1} {D XCMFB_SENSE G OUTN S XCMFB_TAIL2 B VSS}}
   {n XCMFB_M6 {w 2 l 2 nf 1} {D XCMFB_TAIL2 G VBNA S VSS B VSS}}
-  {pl XCMFB_M7 {w 2 l 2 nf 1} {D XCMFB_SENSE G XCMFB_SENSE S VDD B VDD}}
-  {pl XCMFB_M9 {w 2 l 2 nf 4} {D CMC G XCMFB_SENSE S VDD B VDD}}
-  {pl XCMFB_M8 {w 2 l 2 nf 1} {D XCMFB_REF G XCMFB_REF S VDD B VDD}}
+  {pl XCMFB_M7 {w 0.7 l 2 nf 1} {D XCMFB_SENSE G XCMFB_SENSE S VDD B VDD}}
+  {pl XCMFB_M9 {w 0.7 l 2 nf 4} {D CMC G XCMFB_SENSE S VDD B VDD}}
+  {pl XCMFB_M8 {w 0.7 l 2 nf 1} {D XCMFB_REF G XCMFB_REF S VDD B VDD}}
 }
 
 # Tails, output cascodes and sinks, OUTN side left
