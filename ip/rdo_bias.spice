@@ -4,12 +4,11 @@
 * Master diode
 XMN0 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit cell of every n mirror, 1 uA
 
-* P line, 2 uA
+* P line, 1 uA
 * Standard pfets need 1.2 V of gate drive, so every analog pfet is lvt.
 XMN1 VBPA IREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy
-XMN2 VBPA IREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy
-XMP1 XP1 VBPA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=2 ad=1.31 as=1.31 pd=9.87 ps=9.87 $ two fingers of a W=72 L=4 folding source, 2 uA
-XMP1C VBPA VCASP XP1 VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=3 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ near the OTA cascode density, so the diode sees a folding node's drain voltage
+XMP1 XP1 VBPA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=6 L=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one finger of a W=72 L=4 folding source, 1 uA saves a unit of low-mode current
+XMP1C VBPA VCASP XP1 VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ near the OTA cascode density, so the diode sees a folding node's drain voltage
 
 * N lines, 1 uA each
 * The OTA tails and the comparator tails get diodes of their own, so comparator kick stays off the OTA.
