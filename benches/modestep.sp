@@ -57,10 +57,10 @@ vtrim3 trim3_src 0 pwl(0 0 20u {vdd})
 .control
 save v(outp) v(outn) v(done) v(xdut.ramp_end) v(xdut.seg_on) v(xdut.seg_con) v(seen) v(run_end)
 
-* Stop the run once the timer has run out, or at 60 ms for a ramp that never ends
+* Stop the run once the timer has run out, or at 90 ms for a ramp that never ends
 let half = vdd / 2
 stop when v(run_end) > $&half
-tran 1u 60m 0 50u
+tran 1u 90m 0 50u
 rusage time
 echo "modestep: transient done"
 let vd = v(outp) - v(outn)

@@ -43,10 +43,10 @@ atest [test_seen] [test_src] tester_out
 .control
 save v(outp) v(outn) v(xdut.vcm) v(pass) v(fail) v(done) v(test) v(xdut.ramp_end) v(xdut.cmp_clk) v(xdut.cmp_lo) v(xdut.cmp_hi) v(xdut.ref_swap) v(seen) v(run_end)
 
-* Stop the run once the timer has run out, or at 60 ms for a ramp that never ends
+* Stop the run once the timer has run out, or at 90 ms for a ramp that never ends
 let half = vdd / 2
 stop when v(run_end) > $&half
-tran 0.5u 60m 0 100u
+tran 0.5u 90m 0 100u
 rusage time
 echo "selftest: transient done"
 let vd = v(outp) - v(outn)

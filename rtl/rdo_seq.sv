@@ -36,7 +36,7 @@ module rdo_seq (
   // The ramp ends on RAMP_END from the analog core, or at RAMP_LIMIT edges if that
   // never comes, so CLK may stop while the ramp runs.
   localparam int BOOST_HOLD = 10;
-  localparam int RAMP_LIMIT = 6000;
+  localparam int RAMP_LIMIT = 9000;
   localparam int RAMP_SETTLE = 10;
 
   // Widen the cycle counter to reach RAMP_LIMIT, because it also times the ramp

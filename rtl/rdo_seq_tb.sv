@@ -19,7 +19,7 @@ module rdo_seq_tb;
   // Power-up edges, counted from the rise of RST_N
   localparam int RELEASE_EDGE = 8;
   localparam int BOOST_EDGE = 18;
-  localparam int LIMIT_EDGE = 6008;
+  localparam int LIMIT_EDGE = 9008;
   localparam int SETTLE_EDGES = 10;
 
   // Ramp lengths from the fall of PR_BOOST to the rise of RAMP_END

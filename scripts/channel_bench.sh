@@ -205,7 +205,7 @@ run_startsound() {
     phase=$(calc "41.4 + 90 * $k")
     name=startsound$k
     if [ "$k" -eq 0 ]; then
-      echo ".param tone_freq=$freq tone_phase=$phase tstop=60m" | make_deck benches/startsound.sp "$name"
+      echo ".param tone_freq=$freq tone_phase=$phase tstop=90m" | make_deck benches/startsound.sp "$name"
     else
       echo ".param tone_freq=$freq tone_phase=$phase tstop=3m" | make_deck benches/startsound.sp "$name"
     fi

@@ -47,7 +47,7 @@ After the release of AMP_RST the pseudo-resistors are held at their lowest value
 | 8 | AMP_RST falls |
 | 18 | PR_BOOST falls |
 | n + 2 | PR_RAMP falls, where n is the first edge from 19 on at which RAMP_END is high |
-| 4008 | PR_RAMP falls if RAMP_END has not ended the ramp before (watchdog) |
+| 9008 | PR_RAMP falls if RAMP_END has not ended the ramp before (watchdog) |
 | PR_RAMP edge + 10 | DONE rises |
 
 For example, when RAMP_END rises 7.005 ms after PR_BOOST falls, it arrives between edges 718 and 719, PR_RAMP falls at edge 721 and DONE rises at edge 731.
@@ -57,7 +57,7 @@ The counts are localparams in `rtl/rdo_seq.sv`. The ramp is counted from the rel
 | Localparam | Value | Edges |
 |---|---|---|
 | BOOST_HOLD | 10 | From the fall of AMP_RST to the fall of PR_BOOST |
-| RAMP_LIMIT | 6000 | From the fall of AMP_RST to the latest fall of PR_RAMP |
+| RAMP_LIMIT | 9000 | From the fall of AMP_RST to the latest fall of PR_RAMP |
 | RAMP_SETTLE | 10 | From the fall of PR_RAMP to the rise of DONE |
 
 The detector reads the empty ramp capacitor as an ended ramp, so RAMP_END is high after reset until the capacitor has charged under PR_BOOST. The sequencer therefore drops RAMP_END while PR_BOOST is high and takes its first sample at edge 19. RAMP_END must be low by then, one CLK period after PR_BOOST falls, or the ramp ends at edge 21.
