@@ -122,7 +122,7 @@ crossings: rtl extract
 # Sign off every configuration, then list what is still open
 # The measurement tests run side by side, each printing its log when it ends.
 TESTS := model_tb_test thd_bench_test wcomp_bench_test stab_bench_test op_bench_test \
-  prlin_bench_test channel_bench_test stwindow_bench_test collapse_bench_test
+  prlin_bench_test channel_bench_test stwindow_bench_test collapse_bench_test startsound_bench_test
 test: rtl extract
 	@status=0; \
 	echo "== measurement tests"; \

@@ -218,6 +218,9 @@ run_startsound() {
     fi
     tone=$(figure "$name" tone_mv) || exit 1
     sound=$(figure "$name" sound_mv) || exit 1
+
+    # Fail on a dead output, whose gain would read as no figure and leave 0 dB
+    [ "$(calc "($tone > 0 && $done_tone > 0)")" = 1 ] || fail "$name printed tone_mv = $tone against done_tone_mv = $done_tone"
     gain=$(calc "20 * log($tone / $done_tone) / log(10)")
     phase=$(figure "$name" phase_at_release_deg) || exit 1
     echo "channel_bench: phase $phase deg at the release, tone $tone mV, offset $sound mV, gain $gain dB" >&2
