@@ -38,7 +38,7 @@ In the tables below, edge 0 is the first rising edge of CLK after the pin that s
 
 RST_N low sets AMP_RST, PR_BOOST and PR_RAMP, clears DONE, PASS and FAIL, turns segment B off and applies the mid trim code. You must hold RST_N low until VDD is up and CLK has given at least one rising edge.
 
-After the release of AMP_RST the pseudo-resistors are held at their lowest value (boost) for BOOST_HOLD edges. The fall of PR_BOOST starts the analog ramp, which raises them towards their normal value, and the detector in rdo_bias raises RAMP_END when the ramp is over, 11.6 to 17.4 ms later on the corners and up to 29.9 ms at slow 70 C with mismatch (extracted core). PR_RAMP then falls and cuts whatever boost is left, and DONE rises RAMP_SETTLE edges later.
+After the release of AMP_RST the pseudo-resistors are held at their lowest value (boost) for BOOST_HOLD edges. The fall of PR_BOOST starts the analog ramp, which raises them towards their normal value, and the detector in rdo_bias raises RAMP_END when the ramp is over, 18.5 to 29.0 ms after power-up on the corners and 39.2 ms at slow 70 C (extracted core). PR_RAMP then falls and cuts whatever boost is left, and DONE rises RAMP_SETTLE edges later.
 
 | Edge after RST_N rises | Event |
 |---|---|
@@ -64,7 +64,7 @@ The detector reads the empty ramp capacitor as an ended ramp, so RAMP_END is hig
 
 RAMP_END is not filtered. A pulse that begins and ends between two edges is missed, while a pulse that spans an edge ends the ramp, however short it is.
 
-The watchdog counts CLK edges, not time. At 100 kHz it ends the ramp 60 ms after the release of AMP_RST, which is longer than the slowest ramp of about 36 ms (slow, 70 C, with mismatch, extracted core). It is meant for a detector that never fires.
+The watchdog counts CLK edges, not time. At 100 kHz it ends the ramp 90 ms after the release of AMP_RST, which is longer than the slowest ramp, 39.2 ms at slow 70 C without mismatch (extracted core). It is meant for a detector that never fires.
 
 You can stop CLK at any time during the ramp and every output holds, but the ramp itself is analog and runs on. RAMP_END can therefore rise while CLK is stopped. You must restart CLK for PR_RAMP to fall and DONE to rise. When RAMP_END is already high at the restart, PR_RAMP falls on the third edge after it and DONE ten edges later.
 
