@@ -58,13 +58,16 @@ XDAN VCM VDD MIDN VCM sky130_fd_pr__pfet_01v8 W=0.5 L=10 nf=1 ad=0.145 as=0.07 p
 XPBN MIDN GBP OUTP OUTP sky130_fd_pr__pfet_01v8 W=0.5 L=10 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ output unit
 
 * Pseudo-resistor gate, input side
-* A replica of eight pseudo-resistor units at I1 gives GA1. A follower at Ia and a
+* A replica of four pseudo-resistor units at I1 gives GA1. A follower at Ia and a
 * diode at Ib shift it up by about n Vt ln(Ia/Ib), so each unit carries tens of fA
 * while every device here runs at 41 pA or more, far above the junction leakage at
-* 70 C. The boost copies add current at I1 and at Ib, so the unit's current rises
+* 70 C. The output networks' replicas have eight units, so the input unit carries
+* twice the current of the output unit. At 70 C the junctions on INP leak about as
+* much as the input unit carries, and the offset they leave grows steeply as that
+* ratio nears one. The boost copies add current at I1 and at Ib, so the unit's current rises
 * with the square of the ramp current. Each group of copies reaches its node through
 * a switch, so their drain junctions leave the node once the ramp has ended.
-XGA1 GA1 GA1 VCM VCM sky130_fd_pr__pfet_01v8 W=4 L=10 nf=8 ad=0.58 as=0.58 pd=4.7 ps=4.7 $ eight fingers of the pseudo-resistor unit, at I1
+XGA1 GA1 GA1 VCM VCM sky130_fd_pr__pfet_01v8 W=2 L=10 nf=4 ad=0.29 as=0.29 pd=2.35 ps=2.35 $ four unit fingers, so the input unit carries twice the output unit's current
 XGA1S GA1 IPRN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ I1, one unit of the 41 pA line
 XGA3S XA IPRP VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ Ia, one unit of the 3 nA line
 XGA3 VSS GA1 XA XA sky130_fd_pr__pfet_01v8 W=4 L=20 nf=8 ad=0.58 as=0.58 pd=5.8 ps=5.8 $ follower, eight fingers keep it in weak inversion at Ia
