@@ -24,8 +24,8 @@ XM4 FOLDN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=72 L=4 nf=12 ad=11.31 as=11.
 XM5 FOLDP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=72 L=4 nf=12 ad=11.31 as=11.31 pd=81.77 ps=81.77 $ 12 uA, six times the bias diode, 0.14 V saturation, L=4 for drain resistance
 XM6 OUTN VCP FOLDN VDD sky130_fd_pr__pfet_01v8_lvt W=48 L=3 nf=4 ad=8.7 as=8.7 pd=61.45 ps=61.45 $ lvt, weak inversion for headroom at 1.5 V, L=3 for gain
 XM7 OUTP VCP FOLDP VDD sky130_fd_pr__pfet_01v8_lvt W=48 L=3 nf=4 ad=8.7 as=8.7 pd=61.45 ps=61.45 $ lvt, weak inversion for headroom at 1.5 V, L=3 for gain
-XM8 OUTN VCN SINKN VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=4 ad=2.9 as=2.9 pd=21.0 ps=21.0 $ wide and short for the least Vdsat, which sets the gain at the low output peak at 70 C
-XM9 OUTP VCN SINKP VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=4 ad=2.9 as=2.9 pd=21.0 ps=21.0 $ wide and short for the least Vdsat, which sets the gain at the low output peak at 70 C
+XM8 OUTN VCN SINKN VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87 $ small Vdsat, L=2 for gain
+XM9 OUTP VCN SINKP VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87 $ small Vdsat, L=2 for gain
 XM10 SINKN CMC SRN VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 6 uA, 1.5 times the CMC diode; 8 um2 keeps the CMC pole above 10 MHz
 XR10 SRN VSS VSS sky130_fd_pr__res_high_po W=0.35 L=30 $ 32 kohm, 0.19 V, sets the ratio to the CMC diode and cuts the sink's flicker noise
 XM11 SINKP CMC SRP VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 6 uA, 1.5 times the CMC diode; 8 um2 keeps the CMC pole above 10 MHz

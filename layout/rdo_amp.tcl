@@ -601,16 +601,16 @@ row 0 {} {
 
 # Tails, output cascodes and sinks, OUTN side left
 row 0 {} {
-  {n XOTAA_M8 {w 4 l 1 nf 4} {D OUTN G XOTAA_VCN S XOTAA_SINKN B VSS}}
-  {n XOTAB_M8 {w 4 l 1 nf 4} {D OUTN G XOTAB_VCN S XOTAB_SINKN B VSS}}
+  {n XOTAA_M8 {w 4 l 2 nf 2} {D OUTN G XOTAA_VCN S XOTAA_SINKN B VSS}}
+  {n XOTAB_M8 {w 4 l 2 nf 2} {D OUTN G XOTAB_VCN S XOTAB_SINKN B VSS}}
   {n XOTAA_M10 {w 4 l 2 nf 1} {D XOTAA_SINKN G CMC S XOTAA_SRN B VSS}}
   {n XOTAB_M10 {w 4 l 2 nf 1} {D XOTAB_SINKN G CMC S XOTAB_SRN B VSS}}
   {n XOTAA_M3 {w 2 l 2 nf 12} {D XOTAA_TAIL G VBNA S VSS B VSS}}
   {n XOTAB_M3 {w 2 l 2 nf 12} {D XOTAB_TAIL G VBNB S VSS B VSS}}
   {n XOTAB_M11 {w 4 l 2 nf 1} {D XOTAB_SINKP G CMC S XOTAB_SRP B VSS}}
   {n XOTAA_M11 {w 4 l 2 nf 1} {D XOTAA_SINKP G CMC S XOTAA_SRP B VSS}}
-  {n XOTAB_M9 {w 4 l 1 nf 4} {D OUTP G XOTAB_VCN S XOTAB_SINKP B VSS}}
-  {n XOTAA_M9 {w 4 l 1 nf 4} {D OUTP G XOTAA_VCN S XOTAA_SINKP B VSS}}
+  {n XOTAB_M9 {w 4 l 2 nf 2} {D OUTP G XOTAB_VCN S XOTAB_SINKP B VSS}}
+  {n XOTAA_M9 {w 4 l 2 nf 2} {D OUTP G XOTAA_VCN S XOTAA_SINKP B VSS}}
 }
 
 # Folded sources and cascodes, FOLDN side left
