@@ -35,16 +35,16 @@ The figures below are from the CI run of commit fad5073 (`bash .ci/run` on a cle
 | gain_hi, gain_lo (trimmed) | 19 to 21 dB | 19.83, 19.83 | 20.19, 20.19 | 19.88, 19.87 | ac | extracted | met |
 | trim code found by the search | never an end code | 8 | 4 | 12 | ac | extracted | printed |
 | amp_gain_hi (signoff/amp.toml) | 19 to 21 dB | 19.83 | 20.19 | 19.88 | ac | extracted | met |
-| f_low | 100 Hz at fast | | | 0.61 Hz | ac | extracted | met |
+| f_low | 100 Hz at fast | | | 1.18 Hz | ac | extracted | met |
 | noise_hi | 12 uVrms | 8.61 | 8.20 | 9.33 | noise | extracted | met |
 | noise_lo (stretch) | 18 uVrms | 11.5 | 10.9 | 12.9 | noise | extracted | met |
-| thd_hi, thd_lo | -60 dB at slow, 0 and 70 C | | -71.0 / -62.6, -71.5 / -63.5 | | thd | extracted | met |
-| mc_gain_hi, mc_gain_lo | 19.5 to 20.5 dB, 40 samples at 0 C | | 20.15 to 20.20 | | mc | extracted | met |
-| mc_offset_hi, mc_offset_lo | 30 mV, 40 samples at 0 C | | -1.7 to 2.0, -2.7 to 4.7 | | mc | extracted | met |
-| mc_hot_gain_hi, mc_hot_gain_lo | 19.5 to 20.5 dB, 40 samples at 70 C | | 20.14 to 20.20 | | mc | extracted | met |
-| mc_hot_offset_hi, mc_hot_offset_lo | 30 mV, 40 samples at 70 C | | -7.8 to 14.2, -12.7 to 29.97 | | mc | extracted | met |
+| thd_hi, thd_lo | -60 dB at slow, 0 and 70 C | | -69.9 / -62.5, -70.3 / -63.4 | | thd | extracted | met |
+| mc_gain_hi, mc_gain_lo | 19.5 to 20.5 dB, 40 samples at 0 C | | 20.14 to 20.21 | | mc | extracted | met |
+| mc_offset_hi, mc_offset_lo | 30 mV, 40 samples at 0 C | | -2.9 to 2.2, -3.8 to 3.0 | | mc | extracted | met |
+| mc_hot_gain_hi, mc_hot_gain_lo | 19.5 to 20.5 dB, 40 samples at 70 C | | 20.13 to 20.20 | | mc | extracted | met |
+| mc_hot_offset_hi, mc_hot_offset_lo | 30 mV, 40 samples at 70 C | | -7.9 to 6.0, -9.5 to 7.9 | | mc | extracted | met |
 | pm_dm_hi, pm_dm_lo | 55 deg | 88.6, 89.2 | 87.3, 88.5 | 88.9, 89.6 | stab | extracted | met |
-| pm_cm_hi, pm_cm_lo | 45 deg | 49.9, 63.2 | 53.8, 65.2 | 48.5, 63.2 | stab | extracted | met |
+| pm_cm_hi, pm_cm_lo | 45 deg | 49.7, 63.0 | 53.7, 65.1 | 48.3, 63.1 | stab | extracted | met |
 | idd_hi, idd_lo | 70, 40 uA at tt, after DONE | 63.4, 38.2 | | | idd | extracted | met |
 | selftest, mc_selftest, mc_hot_selftest | passes | 1 | 1, and 40 of 40 samples at 0 C and at 70 C | 1 | selftest | extracted | met |
 | st_catch_high, st_catch_low | 1 | 1, 1 | 1, 1 | 1, 1 | stwindow | extracted | met |
@@ -55,8 +55,8 @@ The figures below are from the CI run of commit fad5073 (`bash .ci/run` on a cle
 | flow_violations, setup, hold, derate | 0, 0 ns, 0 ns, 5 % | 0, 7996 ns, 0.144 ns, 5 % | | | flow | OpenROAD | met |
 | input_dc, mc_input_dc (project) | 50 mV | 5.5 | 0.5, and 27.4 worst of 40 samples | 2.4 | op | extracted | met |
 | olg_rest, olg_swing (project) | 80, 70 dB at slow | | 72.9, 69.3 | | olg | extracted | open |
-| pr_swing (project) | at least 1 Tohm over +/-0.2 V | 4.2 | 5.1 | 2.0 | prlin | extracted | met |
-| pr_max (project) | at most 10 Tohm at 0 and 70 C | 4.4, 2.8 | 5.1, 2.8 | 3.4, 2.6 | op | extracted | met |
+| pr_swing (project) | at least 1 Tohm over +/-0.2 V | 2.4 | 2.6 | 1.24 | prlin | extracted | met |
+| pr_max (project) | at most 10 Tohm at 0 and 70 C | 2.9, 1.41 | 3.5, 1.46 | 2.3, 1.31 | op | extracted | met |
 | startup_sound (project) | 20 mV, 2 to 3 ms after power-up in sound | 4.7 | 1.4 | 7.2 | startsound | extracted | met |
 | startup_sound_cold (project) | the same at fast transistors and 0 C | | | 11.0 | startsound | extracted | met |
 | trim_op (project) | converges | 1 | 1 | 1 | trimop | extracted | met |
@@ -64,13 +64,15 @@ The figures below are from the CI run of commit fad5073 (`bash .ci/run` on a cle
 | wcomp trip errors (project) | 10 mV at 1.5 V | 0.25, 0.75 | 0.25, 0.75 | 0.25, 0.75 | wcomp | schematic | met |
 | mc wcomp trip errors (project) | 10 mV, 40 samples | | worst 3.25, 3.75 | | wcomp | schematic | met |
 
-The OTA's open-loop gain misses its project rows after four recorded attempts (see `doc/notes/olg-low-gain.md`), although THD meets its row with 2.6 dB to spare at slow 70 C.
+The OTA's open-loop gain misses its project rows after four recorded attempts (see `doc/notes/olg-low-gain.md`), although THD meets its row with 2.5 dB to spare at slow 70 C.
+
+The rows f_low, thd, the four mc rows of gain and offset, pm_cm, pr_max, pr_swing, input_dc and mc_input_dc are from `signoff sim` runs of commit aff946e on its extracted core, not from a CI run. That commit gives the input pseudo-resistor unit twice its former current, which cuts the offset at 70 C to a third and costs most of pr_swing's margin at fast (`doc/notes/amp-hot-offset.md`). THD at slow 70 C is set by the OTA's n cascodes, and the attempts to raise it are in `doc/notes/thd-clipping.md`. The other rows are from the CI run.
 
 ### The drawn core
 
 `signoff/amp.toml` judges rdo_amp alone: zero DRC errors in KLayout's and Magic's rules, an LVS match of the extracted netlist against `ip/rdo_amp.spice`, the extracted netlist holding Magic's capacitance, amp_gain_hi at every corner, and the planted layout fault (an output unit's n-well tied to VCM) caught by LVS. The core measures about 0.11 mm2. Its feedback capacitors and trim bits are all one 2 um MIM unit, because the kit's vpp capacitors are not extracted from a flat layout (`doc/notes/trim-unit-capacitor.md`), so the trim step is about 4.6 % of the mid code (0.4 to 0.6 dB).
 
-Extraction moved the thinnest margins as follows, against the schematic of the previous CI run. The common-mode phase margin at fast fell from 51.2 to 48.5 deg, idd_lo stayed at 38.2 uA, and THD at slow 70 C stayed at -62.6 dB (-62.7 dB). The worst untrimmed offset over the 40 samples at slow 70 C is 29.97 mV against 30 mV, with a spread (sigma 7.8 mV) close to the schematic's 6.6 mV. Which sample is worst depends on the order of the devices in the netlist, so any change of the layout draws new samples. The self-test's output common mode at fast reads 22.0 mV against 25 mV. noise_hi rose from 8.65 to 9.33 uVrms at fast, because the wiring adds about 0.15 pF to each input.
+Extraction moved the thinnest margins as follows, against the schematic of the previous CI run. The common-mode phase margin at fast fell from 51.2 to 48.5 deg, idd_lo stayed at 38.2 uA, and THD at slow 70 C stayed at -62.6 dB (-62.7 dB). The worst untrimmed offset over the 40 samples at slow 70 C was 29.97 mV against 30 mV (sigma 7.9 mV), and it is 9.5 mV (sigma 4.1 mV) since the input unit carries twice its former current. Which sample is worst depends on the order of the devices in the netlist, so any change of the layout draws new samples. The self-test's output common mode at fast reads 22.0 mV against 25 mV. noise_hi rose from 8.65 to 9.33 uVrms at fast, because the wiring adds about 0.15 pF to each input.
 
 The extraction adds about 0.4 pF to the ramp node VBST, and the ramp capacitor grew from 1 to 1.4 pF so that the sweep is slow enough at fast 0 C (`doc/notes/amp-power-up-in-sound.md`). The power-up ramp now ends 13.9 to 21.4 ms after power-up on the corners, and up to 37.0 ms over the mismatch samples at slow 70 C, so the watchdog of rdo_seq rose to 6000 edges and the benches restart their clocks later (`doc/notes/bench-clock-restart.md`). DONE rises 12 to 13 CLK edges after the ramp end.
 
@@ -83,7 +85,7 @@ The extraction adds about 0.4 pF to the ramp node VBST, and the ramp capacitor g
 
 ### The start-up in sound
 
-Each side's DC path is one input unit in a VCM well and one output unit in the output's well, with gate networks that run at 41 pA or more, so junction leakage at 70 C no longer sets the output's DC level (`doc/notes/amp-pseudo-resistor-hot.md`). The path reads 2.6 to 5.1 Tohm on the corners at 0 and 70 C. `.noise` leaves the pseudo-resistors' own noise out, and a hand estimate adds about 1 uVrms at fast (`doc/notes/noise-pseudo-resistor.md`).
+Each side's DC path is one input unit in a VCM well and one output unit in the output's well, with gate networks that run at 41 pA or more, so junction leakage at 70 C no longer sets the output's DC level (`doc/notes/amp-pseudo-resistor-hot.md`). The path reads 1.3 to 3.5 Tohm on the corners at 0 and 70 C. `.noise` leaves the pseudo-resistors' own noise out, and a hand estimate adds about 1.5 uVrms at fast (`doc/notes/noise-pseudo-resistor.md`).
 
 After every power-up reset the pseudo-resistors are boosted and ramped back, and a detector in rdo_bias ends the ramp. CLK may stop while the ramp runs, but it must run for DONE to rise (`doc/sequencer.md`). With a full-scale 1 kHz tone from time zero, the differential output averages 4.7, 1.4 and 7.2 mV over 2 to 3 ms at tt, slow and fast, and 11.0 mV at fast 0 C, and 11.7, 14.1 and 40.8 mV over the millisecond from 1 ms after DONE (startsound bench, `done_sound_mv`, no row). Over 40 mismatch samples at slow, in `signoff sim` runs of the startsound bench outside CI, the 2 to 3 ms average reaches 5.0 mV at 0 C and 3.8 mV at 70 C. Until DONE the channel high-passes the tone, so you must wait for DONE before you rely on its gain. The self-test started at DONE reads steps of 389.5 to 393.2, 377.8 to 380.2 and 400.2 to 405.2 mV at tt, slow and fast, and 374.5 to 382.7 mV over the mismatch samples at slow 0 and 70 C, against a window of 356.5 mV to 448.8 mV.
 

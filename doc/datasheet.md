@@ -36,7 +36,7 @@ The channel contains the charge amplifier rdo_amp (two OTA segments, common-mode
 
 ### Power-up
 
-Hold RST_N low until VDD is up and CLK has given at least one rising edge. When you release RST_N, the sequencer resets the amplifier, holds its pseudo-resistors at their lowest value for 10 edges and then lets an analog ramp return them to their normal value of 2.5 to 5 Tohm. The amplifier settles in silence within 0.14 ms, but it high-passes the input until the ramp has ended. A detector ends the ramp 14 to 21 ms after power-up on the corners, and up to 37 ms at slow 70 C with mismatch, and DONE rises 12 to 13 CLK edges later. If the detector never fires, a watchdog ends the ramp after 6000 CLK edges (60 ms). You must wait for DONE before you rely on the gain. CLK may stop while the ramp runs, but it must run for DONE to rise.
+Hold RST_N low until VDD is up and CLK has given at least one rising edge. When you release RST_N, the sequencer resets the amplifier, holds its pseudo-resistors at their lowest value for 10 edges and then lets an analog ramp return them to their normal value of 1.3 to 3.5 Tohm. The amplifier settles in silence within 0.14 ms, but it high-passes the input until the ramp has ended. A detector ends the ramp 14 to 21 ms after power-up on the corners, and up to 37 ms at slow 70 C with mismatch, and DONE rises 12 to 13 CLK edges later. If the detector never fires, a watchdog ends the ramp after 6000 CLK edges (60 ms). You must wait for DONE before you rely on the gain. CLK may stop while the ramp runs, but it must run for DONE to rise.
 
 A tone that already plays at power-up leaves little offset, because the ramp sweeps the pseudo-resistors down through the audio band. With a 40 mV peak tone from time zero, the output averages at most 11 mV over 2 to 3 ms after power-up on the corners and at fast 0 C, and at most 5 mV over mismatch at slow. The offset that such a tone leaves 1 ms after DONE is 12 to 41 mV on the corners, and it decays with the pseudo-resistors' time constant.
 
@@ -59,20 +59,20 @@ The figures below come from the CI run of commit fad5073 (`signoff run` of `sign
 | Parameter | Condition | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|---|
 | Gain, trimmed | 1 kHz, high and low mode | 19.83 dB | 20.19 dB | 19.88 dB | 19 to 21 dB | extracted |
-| Low-frequency corner | -3 dB, both modes | | | 0.61 Hz | 100 Hz | extracted |
+| Low-frequency corner | -3 dB, both modes | | | 1.18 Hz | 100 Hz | extracted |
 | Input-referred noise | 300 Hz to 10 kHz, high mode | 8.6 uVrms | 8.2 uVrms | 9.3 uVrms | 12 uVrms | extracted, .noise |
 | Input-referred noise | 300 Hz to 10 kHz, low mode | 11.5 uVrms | 10.9 uVrms | 12.9 uVrms | 18 uVrms | extracted, .noise |
-| THD | 0.8 Vpp, 1 kHz, high mode, 0 C and 70 C | | -71.0, -62.6 dB | | -60 dB | extracted |
-| THD | 0.8 Vpp, 1 kHz, low mode, 0 C and 70 C | | -71.5, -63.5 dB | | -60 dB | extracted |
+| THD | 0.8 Vpp, 1 kHz, high mode, 0 C and 70 C | | -69.9, -62.5 dB | | -60 dB | extracted |
+| THD | 0.8 Vpp, 1 kHz, low mode, 0 C and 70 C | | -70.3, -63.4 dB | | -60 dB | extracted |
 | Phase margin, main loop | high and low mode | 88.6, 89.2 deg | 87.3, 88.5 deg | 88.9, 89.6 deg | 55 deg | extracted |
-| Phase margin, common-mode loop | high and low mode | 49.9, 63.2 deg | 53.8, 65.2 deg | 48.5, 63.2 deg | 45 deg | extracted |
+| Phase margin, common-mode loop | high and low mode | 49.7, 63.0 deg | 53.7, 65.1 deg | 48.3, 63.1 deg | 45 deg | extracted |
 | Supply current | high and low mode, after DONE | 63.4, 38.2 uA | | | 70, 40 uA | extracted |
 | Start-up in silence | supply ramp to settled output | 0.135 ms | 0.135 ms | 0.135 ms | 2 ms | extracted |
 | Mode-change step | silent input | 2.3 mV | 3.4 mV | 3.0 mV | 10 mV (stretch) | extracted |
 | Start-up in sound | 2 to 3 ms, 40 mV peak tone from power-up | 4.7 mV | 1.4 mV | 7.2 mV, and 11.0 mV at 0 C | 20 mV | extracted |
-| Gain over mismatch | 40 samples at 0 C and 70 C | | 20.14 to 20.20 dB | | 19.5 to 20.5 dB | extracted |
-| Untrimmed output offset | 40 samples at 0 C, high and low mode | | -1.7 to 2.0, -2.7 to 4.7 mV | | 30 mV | extracted |
-| Untrimmed output offset | 40 samples at 70 C, high and low mode | | -7.8 to 14.2, -12.7 to 29.97 mV | | 30 mV | extracted |
+| Gain over mismatch | 40 samples at 0 C and 70 C | | 20.13 to 20.21 dB | | 19.5 to 20.5 dB | extracted |
+| Untrimmed output offset | 40 samples at 0 C, high and low mode | | -2.9 to 2.2, -3.8 to 3.0 mV | | 30 mV | extracted |
+| Untrimmed output offset | 40 samples at 70 C, high and low mode | | -7.9 to 6.0, -9.5 to 7.9 mV | | 30 mV | extracted |
 | Self-test | corners, and 40 samples at 0 C and 70 C | pass | pass | pass | pass | extracted |
 | Self-test steps | four steps at the strobes | 389.5 to 393.2 mV | 377.8 to 380.2 mV | 400.2 to 405.2 mV | 356.5 to 448.8 mV | extracted |
 | Comparator trip error | 1.5 V, and 40 samples at slow | 0.25, 0.75 mV | worst 3.75 mV | 0.25, 0.75 mV | 10 mV | schematic |
@@ -107,7 +107,7 @@ These rows are not met. The two open-loop gain rows stand in `signoff/pending` a
 | OTA open-loop gain at 0.2 V swing (project) | 69.3 dB at slow | 70 dB |
 | Mode-change step over 40 mismatch samples (stretch) | up to 37.0 mV at slow | 10 mV |
 
-Note that the untrimmed offset over mismatch at 70 C reaches 29.97 mV against its 30 mV limit, and the common-mode phase margin at fast is 3.5 deg above its limit.
+Note that the common-mode phase margin at fast is 3.3 deg above its limit.
 
 ## Layout
 

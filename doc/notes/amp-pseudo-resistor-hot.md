@@ -29,3 +29,5 @@ Each side has one input unit (W=0.5 L=10, VCM well) and one output unit (W=0.5 L
 Each gate line comes from its own network: a replica of eight unit fingers at I1 = 41 pA, a follower of eight W=0.5 L=20 fingers at 3 nA and a diode of ten such fingers at 41 pA, so nothing in the network runs below 41 pA. The follower and diode need that width to stay in weak inversion at 3 nA. Smaller followers (W=4 L=2, W=2 L=4, W=8 L=8, one W=1 L=20 unit) moved into moderate inversion and spread the path over 4 to 9 times between the slow and fast corners. The follower was first four W=1 L=20 units, but a standard-VT pfet of W=1 and L of 8 to 20 stops ngspice with a negative Pclm in the kit's own library at ss and ss_mm, so it is built of W=0.5 fingers. Each group of boost copies reaches its node through an L=1 switch on the drain side, so the copies' junctions leave the node once the boost has ended.
 
 The op bench (schematic) reads the path at 3.7, 4.9 and 2.5 Tohm at tt, slow and fast, and at 2.6, 2.7 and 2.5 Tohm at 70 C. Over the 40 samples at slow 70 C the offsets read -11.8 to +9.8 mV in high mode and -15.3 to +16.1 mV in low mode, and THD at slow 70 C reads -62.7 dB (`signoff sim signoff/readout.toml mc thd --corner slow --at temp=70 --samples 40`, schematic). gmin of 1e-15 and 1e-16 S give the same path within 0.4 %.
+
+The input network's replica now has four unit fingers, which halves the input unit's resistance (see the note on the offset at 70 C).
