@@ -53,12 +53,12 @@ The figures below are from the CI run of commit fad5073 (`bash .ci/run` on a cle
 | mc_mode_step, mc_mode_settle (stretch) | 10 mV, 1 ms, 40 samples | | 0.79 to 37.0 mV, 0.044 to 0.046 ms | | modestep | extracted | step missed in 24 samples |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic | Icarus | met |
 | flow_violations, setup, hold, derate | 0, 0 ns, 0 ns, 5 % | 0, 7996 ns, 0.144 ns, 5 % | | | flow | OpenROAD | met |
-| input_dc, mc_input_dc (project) | 50 mV | 5.5 | 0.5, and 27.4 worst of 40 samples | 2.4 | op | extracted | met |
+| input_dc, mc_input_dc (project) | 50 mV | 5.5 | 0.5, and 42.7 worst of 40 samples | 3.5 | op | extracted | met |
 | olg_rest, olg_swing (project) | 80, 70 dB at slow | | 72.9, 69.3 | | olg | extracted | open |
 | pr_swing (project) | at least 1 Tohm over +/-0.2 V | 2.4 | 2.6 | 1.24 | prlin | extracted | met |
 | pr_max (project) | at most 10 Tohm at 0 and 70 C | 2.9, 1.41 | 3.5, 1.46 | 2.3, 1.31 | op | extracted | met |
-| startup_sound (project) | 20 mV, 2 to 3 ms after power-up in sound | 4.7 | 1.4 | 7.2 | startsound | extracted | met |
-| startup_sound_cold (project) | the same at fast transistors and 0 C | | | 11.0 | startsound | extracted | met |
+| startup_sound (project) | 20 mV, 2 to 3 ms after power-up in sound | 3.4 | 1.2 | 5.5 | startsound | extracted | met |
+| startup_sound_cold (project) | the same at fast transistors and 0 C | | | 6.9 | startsound | extracted | met |
 | trim_op (project) | converges | 1 | 1 | 1 | trimop | extracted | met |
 | selftest_cm (project) | 25 mV | 17.1 | 7.9 | 22.0 | selftest | extracted | met |
 | wcomp trip errors (project) | 10 mV at 1.5 V | 0.25, 0.75 | 0.25, 0.75 | 0.25, 0.75 | wcomp | schematic | met |
@@ -66,7 +66,7 @@ The figures below are from the CI run of commit fad5073 (`bash .ci/run` on a cle
 
 The OTA's open-loop gain misses its project rows after four recorded attempts (see `doc/notes/olg-low-gain.md`), although THD meets its row with 2.5 dB to spare at slow 70 C.
 
-The rows f_low, thd, the four mc rows of gain and offset, pm_cm, pr_max, pr_swing, input_dc and mc_input_dc are from `signoff sim` runs of commit aff946e on its extracted core, not from a CI run. That commit gives the input pseudo-resistor unit twice its former current, which cuts the offset at 70 C to a third and costs most of pr_swing's margin at fast (`doc/notes/amp-hot-offset.md`). THD at slow 70 C is set by the OTA's n cascodes, and the attempts to raise it are in `doc/notes/thd-clipping.md`. The other rows are from the CI run.
+The rows f_low, thd, the four mc rows of gain and offset, pm_cm, startup_sound, startup_sound_cold, pr_max, pr_swing, input_dc and mc_input_dc are from `signoff sim` runs of commit aff946e on its extracted core, not from a CI run. That commit gives the input pseudo-resistor unit twice its former current, which cuts the offset at 70 C to a third and costs most of pr_swing's margin at fast (`doc/notes/amp-hot-offset.md`). THD at slow 70 C is set by the OTA's n cascodes, and the attempts to raise it are in `doc/notes/thd-clipping.md`. The other rows are from the CI run. mc_input_dc rose from 27.4 to 42.7 mV with the new samples. It follows the output common mode that the CMFB's mismatch sets (42.8 mV in sample 25), and the same sample with the former replica reads 42.68 mV, so the rise comes from the new draw and not from the change.
 
 ### The drawn core
 
@@ -87,7 +87,7 @@ The extraction adds about 0.4 pF to the ramp node VBST, and the ramp capacitor g
 
 Each side's DC path is one input unit in a VCM well and one output unit in the output's well, with gate networks that run at 41 pA or more, so junction leakage at 70 C no longer sets the output's DC level (`doc/notes/amp-pseudo-resistor-hot.md`). The path reads 1.3 to 3.5 Tohm on the corners at 0 and 70 C. `.noise` leaves the pseudo-resistors' own noise out, and a hand estimate adds about 1.5 uVrms at fast (`doc/notes/noise-pseudo-resistor.md`).
 
-After every power-up reset the pseudo-resistors are boosted and ramped back, and a detector in rdo_bias ends the ramp. CLK may stop while the ramp runs, but it must run for DONE to rise (`doc/sequencer.md`). With a full-scale 1 kHz tone from time zero, the differential output averages 4.7, 1.4 and 7.2 mV over 2 to 3 ms at tt, slow and fast, and 11.0 mV at fast 0 C, and 11.7, 14.1 and 40.8 mV over the millisecond from 1 ms after DONE (startsound bench, `done_sound_mv`, no row). Over 40 mismatch samples at slow, in `signoff sim` runs of the startsound bench outside CI, the 2 to 3 ms average reaches 5.0 mV at 0 C and 3.8 mV at 70 C. Until DONE the channel high-passes the tone, so you must wait for DONE before you rely on its gain. The self-test started at DONE reads steps of 389.5 to 393.2, 377.8 to 380.2 and 400.2 to 405.2 mV at tt, slow and fast, and 374.5 to 382.7 mV over the mismatch samples at slow 0 and 70 C, against a window of 356.5 mV to 448.8 mV.
+After every power-up reset the pseudo-resistors are boosted and ramped back, and a detector in rdo_bias ends the ramp. CLK may stop while the ramp runs, but it must run for DONE to rise (`doc/sequencer.md`). With a full-scale 1 kHz tone from time zero, the differential output averages 3.4, 1.2 and 5.5 mV over 2 to 3 ms at tt, slow and fast, and 6.9 mV at fast 0 C, and 12.5, 16.5 and 44.1 mV over the millisecond from 1 ms after DONE (startsound bench, `done_sound_mv`, no row, commit aff946e). Over 40 mismatch samples at slow, in `signoff sim` runs of the startsound bench outside CI, the 2 to 3 ms average reaches 5.0 mV at 0 C and 3.8 mV at 70 C. Until DONE the channel high-passes the tone, so you must wait for DONE before you rely on its gain. The self-test started at DONE reads steps of 389.5 to 393.2, 377.8 to 380.2 and 400.2 to 405.2 mV at tt, slow and fast, and 374.5 to 382.7 mV over the mismatch samples at slow 0 and 70 C, against a window of 356.5 mV to 448.8 mV.
 
 ### CPU time of the whole-channel benches
 

@@ -38,7 +38,7 @@ The channel contains the charge amplifier rdo_amp (two OTA segments, common-mode
 
 Hold RST_N low until VDD is up and CLK has given at least one rising edge. When you release RST_N, the sequencer resets the amplifier, holds its pseudo-resistors at their lowest value for 10 edges and then lets an analog ramp return them to their normal value of 1.3 to 3.5 Tohm. The amplifier settles in silence within 0.14 ms, but it high-passes the input until the ramp has ended. A detector ends the ramp 14 to 21 ms after power-up on the corners, and up to 37 ms at slow 70 C with mismatch, and DONE rises 12 to 13 CLK edges later. If the detector never fires, a watchdog ends the ramp after 6000 CLK edges (60 ms). You must wait for DONE before you rely on the gain. CLK may stop while the ramp runs, but it must run for DONE to rise.
 
-A tone that already plays at power-up leaves little offset, because the ramp sweeps the pseudo-resistors down through the audio band. With a 40 mV peak tone from time zero, the output averages at most 11 mV over 2 to 3 ms after power-up on the corners and at fast 0 C, and at most 5 mV over mismatch at slow. The offset that such a tone leaves 1 ms after DONE is 12 to 41 mV on the corners, and it decays with the pseudo-resistors' time constant.
+A tone that already plays at power-up leaves little offset, because the ramp sweeps the pseudo-resistors down through the audio band. With a 40 mV peak tone from time zero, the output averages at most 7 mV over 2 to 3 ms after power-up on the corners and at fast 0 C, and at most 5 mV over mismatch at slow. The offset that such a tone leaves 1 ms after DONE is 12 to 44 mV on the corners, and it decays with the pseudo-resistors' time constant.
 
 ### Changing mode
 
@@ -69,7 +69,7 @@ The figures below come from the CI run of commit fad5073 (`signoff run` of `sign
 | Supply current | high and low mode, after DONE | 63.4, 38.2 uA | | | 70, 40 uA | extracted |
 | Start-up in silence | supply ramp to settled output | 0.135 ms | 0.135 ms | 0.135 ms | 2 ms | extracted |
 | Mode-change step | silent input | 2.3 mV | 3.4 mV | 3.0 mV | 10 mV (stretch) | extracted |
-| Start-up in sound | 2 to 3 ms, 40 mV peak tone from power-up | 4.7 mV | 1.4 mV | 7.2 mV, and 11.0 mV at 0 C | 20 mV | extracted |
+| Start-up in sound | 2 to 3 ms, 40 mV peak tone from power-up | 3.4 mV | 1.2 mV | 5.5 mV, and 6.9 mV at 0 C | 20 mV | extracted |
 | Gain over mismatch | 40 samples at 0 C and 70 C | | 20.13 to 20.21 dB | | 19.5 to 20.5 dB | extracted |
 | Untrimmed output offset | 40 samples at 0 C, high and low mode | | -2.9 to 2.2, -3.8 to 3.0 mV | | 30 mV | extracted |
 | Untrimmed output offset | 40 samples at 70 C, high and low mode | | -7.9 to 6.0, -9.5 to 7.9 mV | | 30 mV | extracted |
