@@ -537,8 +537,7 @@ row 0 {} {
 
 # Input-side gate network on VCM
 row 0 {} {
-  {p XGA1_1 {w 0.5 l 10 nf 4} {D GA1 G GA1 S VCM B VCM}}
-  {p XGA1_2 {w 0.5 l 10 nf 4} {D GA1 G GA1 S VCM B VCM}}
+  {p XGA1 {w 0.5 l 10 nf 4} {D GA1 G GA1 S VCM B VCM}}
   {n XGA1S {w 0.5 l 20 nf 1} {D GA1 G IPRN S VSS B VSS}}
   {n XGA4S {w 0.5 l 20 nf 1} {D GA G IPRN S VSS B VSS}}
   {p XGA3S {w 0.5 l 20 nf 1} {D XA G IPRP S VDD B VDD}}
