@@ -8,7 +8,8 @@ plan added R1 and R2. The review of the first landed channel added L1 to L6,
 and the plan of the new DC feedback path that answers L1 and L2 was reviewed in
 turn (P1 onwards). The drawn core, with its feedback array of one MIM unit, was
 reviewed on its extracted netlist (D1 onwards), and the review of the drawn
-core and the datasheet added L10. No limit was eased for any of them.
+core and the datasheet added L7 to L11, with S1 to S5 from the review of the
+changed start-up plan and B1 for two bench faults found on the way. No limit was eased for any of them.
 
 The last column names the bench or run of this project that covers the
 finding. A bench named there is listed in ``signoff/readout.toml``, and a row
@@ -398,3 +399,35 @@ that is not met yet stands in ``signoff/pending``.
      - Recorded for 100 Hz and 300 Hz tones by ``make startsound-tones``, in
        the note "Power-up in sound" and the datasheet.
      - ``make startsound-tones``, outside CI.
+   * - L8
+     - risks rows
+     - The worst untrimmed offset over 40 samples at slow 70 C read 29.97 mV
+       against 30 mV, and every change of the netlist draws new samples. The
+       INP diffusion's gate-edge leakage into its VCM well nearly used up the
+       current that the input unit carries in that direction.
+     - The input replica has four unit fingers in place of eight, so the input
+       unit carries twice its former current with the same leakage (note
+       "Offset at 70 C"). pr_swing at fast fell from 2.0 to about 1.2 Tohm as
+       the cost.
+     - Rows ``mc_hot_offset_hi`` and ``mc_hot_offset_lo``; ``pr_swing``.
+   * - L11
+     - minor
+     - The common-mode phase margin at fast, THD at slow 70 C, idd_lo and
+       selftest_cm each lay within 10 % of their limits.
+     - The CMFB's sense mirror is narrower, which moves the pole of its
+       sense node up and halves the output common-mode error at the strobes,
+       and the bias P line runs at 1 uA. THD at slow 70 C is set by the n
+       cascodes of the OTA at 0.2 V of swing, and its attempts are recorded
+       in the note on THD; it was not widened.
+     - Rows ``pm_cm_hi``, ``idd_lo``, ``selftest_cm``, ``thd_hi`` and
+       ``thd_lo``; the margin column of the README's table.
+   * - B1
+     - risks rows
+     - The stwindow bench read only its second lookup of the judged bits, so
+       a missing ``judged_lo`` line gave a catch of 0 and no error. The new
+       startsound bench read a dead output as a gain of 0 dB.
+     - Both benches fail on a missing, repeated or garbled figure (notes
+       "Window test read a missing judged bit as no catch" and "Start-up in
+       sound passed with a dead output").
+     - ``tests/stwindow_bench_test.sh`` and
+       ``tests/startsound_bench_test.sh``.
