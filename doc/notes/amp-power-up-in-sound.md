@@ -129,3 +129,17 @@ Each row gives the worst offset over the four phases and the gain over 2 to 3 ms
 A seventh measurement drove only the I1 nodes' copies, with the Ib nodes unboosted. The corner then stops rising at 70 Hz at slow and 300 Hz at tt, because the follower's shift of about n Vt ln 91 stays between the replica and the gate line, so the network cannot reach the corner that 2 ms needs without its Ib boost.
 
 No setting of the present network meets both rows. The 2.45 pF capacitor is adopted, because it keeps startup_sound and startup_sound_cold met at the worst phase, and startup_gain stays in signoff/pending. A network whose boost moves the corner as 1/t through 3 ms and whose pseudo-resistor stays linear over the output swing is the open design step.
+
+### Lower tones
+
+`make startsound-tones` runs the startsound bench with 100 Hz and 300 Hz tones of 40 mV peak from power-up, at the tone's peak at the release, and prints the offset that each leaves, averaged over one tone period from 1 ms after DONE. The figures below are from that target on commit 55ab8c2 (extracted core, 2.45 pF ramp capacitor).
+
+| Condition | 100 Hz | 300 Hz | 1 kHz (startsound bench) |
+|---|---|---|---|
+| tt, 27 C | 80.8 mV | 28.7 mV | 4.5 mV |
+| tt, 0 C | 77.7 mV | 16.2 mV | |
+| slow, 0 C | 68.4 mV | 11.1 mV | 15.4 mV |
+| fast, 70 C | 212.8 mV | 20.0 mV | 1.0 mV |
+| fast, 0 C | 297.7 mV | 21.2 mV | 16.1 mV |
+
+The detector cuts the ramp when the corner is still some tens of hertz, a sizeable fraction of a 100 Hz tone, so the cut freezes a large part of that tone, and the offset then decays with the pseudo-resistors' time constant of 0.13 to 0.35 s. No row judges these offsets.
