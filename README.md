@@ -26,84 +26,85 @@ Every block exists as transistors and the sequencer as RTL. The datasheet for th
 
 ## Results
 
-The figures below are from the CI run of commit fad5073 (`bash .ci/run` on a clean clone with an empty HOME, 34 minutes on 8 cores), which ended SIGNOFF PASS for `signoff/amp.toml` and SIGNOFF OPEN for `signoff/readout.toml` with 50 of 52 items met, the three planted faults caught and every measurement test passing. The source column says what was simulated. Extracted means the extracted netlist of rdo_amp with the schematics of the other blocks, schematic means schematics only, and the sequencer's figures are from Icarus and the OpenROAD flow. Signoff's own table labels the channel's rows "on the schematic", because the blocks around the core are not drawn, and labels amp_gain_hi "layout". Where a row is judged at one corner, the other columns are empty.
+The figures below are from the CI run of commit 55ab8c2 (`bash .ci/run` on a clean clone with an empty HOME, 23.6 minutes on 8 cores), which ended SIGNOFF PASS for `signoff/amp.toml` and SIGNOFF OPEN for `signoff/readout.toml` with 51 of 54 items met, the three planted faults caught and every measurement test passing. The source column says what was simulated. Extracted means the extracted netlist of rdo_amp with the schematics of the other blocks, schematic means schematics only, and the sequencer's figures are from Icarus and the OpenROAD flow. Signoff's own table labels the channel's rows "on the schematic", because the blocks around the core are not drawn, and labels amp_gain_hi "layout". Where a row is judged at one corner, the other columns are empty. The margin is the distance of the worst figure to its limit, in the row's unit.
 
-| Row | Limit | tt | slow | fast | Bench | Source | State |
-|---|---|---|---|---|---|---|---|
-| startup | 2 ms, in silence | 0.135 | 0.135 | 0.135 | channel | extracted | met |
-| tone_hi, tone_lo | 19 to 21 dB | 19.82, 19.82 | 20.18, 20.18 | 19.87, 19.87 | channel | extracted | met |
-| gain_hi, gain_lo (trimmed) | 19 to 21 dB | 19.83, 19.83 | 20.19, 20.19 | 19.88, 19.87 | ac | extracted | met |
-| trim code found by the search | never an end code | 8 | 4 | 12 | ac | extracted | printed |
-| amp_gain_hi (signoff/amp.toml) | 19 to 21 dB | 19.83 | 20.19 | 19.88 | ac | extracted | met |
-| f_low | 100 Hz at fast | | | 1.18 Hz | ac | extracted | met |
-| noise_hi | 12 uVrms | 8.61 | 8.20 | 9.33 | noise | extracted | met |
-| noise_lo (stretch) | 18 uVrms | 11.5 | 10.9 | 12.9 | noise | extracted | met |
-| thd_hi, thd_lo | -60 dB at slow, 0 and 70 C | | -69.9 / -62.5, -70.3 / -63.4 | | thd | extracted | met |
-| mc_gain_hi, mc_gain_lo | 19.5 to 20.5 dB, 40 samples at 0 C | | 20.14 to 20.21 | | mc | extracted | met |
-| mc_offset_hi, mc_offset_lo | 30 mV, 40 samples at 0 C | | -2.9 to 2.2, -3.8 to 3.0 | | mc | extracted | met |
-| mc_hot_gain_hi, mc_hot_gain_lo | 19.5 to 20.5 dB, 40 samples at 70 C | | 20.13 to 20.20 | | mc | extracted | met |
-| mc_hot_offset_hi, mc_hot_offset_lo | 30 mV, 40 samples at 70 C | | -7.9 to 6.0, -9.5 to 7.9 | | mc | extracted | met |
-| pm_dm_hi, pm_dm_lo | 55 deg | 88.6, 89.2 | 87.3, 88.5 | 88.9, 89.6 | stab | extracted | met |
-| pm_cm_hi, pm_cm_lo | 45 deg | 49.7, 63.0 | 53.7, 65.1 | 48.3, 63.1 | stab | extracted | met |
-| idd_hi, idd_lo | 70, 40 uA at tt, after DONE | 63.4, 38.2 | | | idd | extracted | met |
-| selftest, mc_selftest, mc_hot_selftest | passes | 1 | 1, and 40 of 40 samples at 0 C and at 70 C | 1 | selftest | extracted | met |
-| st_catch_high, st_catch_low | 1 | 1, 1 | 1, 1 | 1, 1 | stwindow | extracted | met |
-| model_gain | 0.2 dB | 0.0055 | 0.0086 | 0.0122 | model | model against extracted | met |
-| mode_step, mode_settle (stretch) | 10 mV, 1 ms | 2.3 mV, 0.045 ms | 3.4 mV, 0.045 ms | 3.0 mV, 0.045 ms | modestep | extracted | met |
-| mc_mode_step, mc_mode_settle (stretch) | 10 mV, 1 ms, 40 samples | | 0.79 to 37.0 mV, 0.044 to 0.046 ms | | modestep | extracted | step missed in 24 samples |
-| logic_bench, logic_reset | 0 | 0, 0 | | | logic | Icarus | met |
-| flow_violations, setup, hold, derate | 0, 0 ns, 0 ns, 5 % | 0, 7996 ns, 0.144 ns, 5 % | | | flow | OpenROAD | met |
-| input_dc, mc_input_dc (project) | 50 mV | 5.5 | 0.5, and 42.7 worst of 40 samples | 3.5 | op | extracted | met |
-| olg_rest, olg_swing (project) | 80, 70 dB at slow | | 72.9, 69.3 | | olg | extracted | open |
-| pr_swing (project) | at least 1 Tohm over +/-0.2 V | 2.4 | 2.6 | 1.24 | prlin | extracted | met |
-| pr_max (project) | at most 10 Tohm at 0 and 70 C | 2.9, 1.41 | 3.5, 1.46 | 2.3, 1.31 | op | extracted | met |
-| startup_sound (project) | 20 mV, 2 to 3 ms after power-up in sound | 3.4 | 1.2 | 5.5 | startsound | extracted | met |
-| startup_sound_cold (project) | the same at fast transistors and 0 C | | | 6.9 | startsound | extracted | met |
-| trim_op (project) | converges | 1 | 1 | 1 | trimop | extracted | met |
-| selftest_cm (project) | 25 mV | 17.1 | 7.9 | 22.0 | selftest | extracted | met |
-| wcomp trip errors (project) | 10 mV at 1.5 V | 0.25, 0.75 | 0.25, 0.75 | 0.25, 0.75 | wcomp | schematic | met |
-| mc wcomp trip errors (project) | 10 mV, 40 samples | | worst 3.25, 3.75 | | wcomp | schematic | met |
+| Row | Limit | tt | slow | fast | Margin | Bench | Source | State |
+|---|---|---|---|---|---|---|---|---|
+| startup | 2 ms, in silence | 0.135 | 0.135 | 0.135 | 1.865 ms | channel | extracted | met |
+| startup_gain | within 1 dB over 2 to 3 ms, tone from power-up | -21.7 | -13.4 | -26.9 | -25.9 dB | startsound | extracted | open |
+| tone_hi, tone_lo | 19 to 21 dB | 19.82, 19.82 | 20.17, 20.18 | 19.87, 19.87 | 0.82 dB | channel | extracted | met |
+| gain_hi, gain_lo (trimmed) | 19 to 21 dB | 19.83, 19.83 | 20.19, 20.18 | 19.88, 19.88 | 0.81 dB | ac | extracted | met |
+| trim code found by the search | never an end code | 8 | 4 | 12 | | ac | extracted | printed |
+| amp_gain_hi (signoff/amp.toml) | 19 to 21 dB | 19.83 | 20.19 | 19.88 | 0.81 dB | ac | extracted | met |
+| f_low | 100 Hz at fast | | | 1.22 Hz | 98.8 Hz | ac | extracted | met |
+| noise_hi | 12 uVrms | 8.61 | 8.19 | 9.34 | 2.66 uVrms | noise | extracted | met |
+| noise_lo (stretch) | 18 uVrms | 11.5 | 10.9 | 13.0 | 5.0 uVrms | noise | extracted | met |
+| thd_hi, thd_lo | -60 dB at slow, 0 and 70 C | | -69.7 / -62.4, -70.0 / -63.3 | | 2.4 dB | thd | extracted | met |
+| mc_gain_hi, mc_gain_lo | 19.5 to 20.5 dB, 40 samples at 0 C | | 20.14 to 20.20 | | 0.30 dB | mc | extracted | met |
+| mc_offset_hi, mc_offset_lo | 30 mV, 40 samples at 0 C | | -2.4 to 3.0, -4.5 to 3.2 | | 25.5 mV | mc | extracted | met |
+| mc_hot_gain_hi, mc_hot_gain_lo | 19.5 to 20.5 dB, 40 samples at 70 C | | 20.13 to 20.20 | | 0.30 dB | mc | extracted | met |
+| mc_hot_offset_hi, mc_hot_offset_lo | 30 mV, 40 samples at 70 C | | -7.0 to 7.2, -13.0 to 9.5 | | 17.0 mV | mc | extracted | met |
+| pm_dm_hi, pm_dm_lo | 55 deg | 88.6, 89.2 | 87.3, 88.5 | 88.9, 89.6 | 32.3 deg | stab | extracted | met |
+| pm_cm_hi, pm_cm_lo | 45 deg | 52.8, 64.9 | 55.7, 66.3 | 52.4, 65.9 | 7.4 deg | stab | extracted | met |
+| idd_hi, idd_lo | 70, 40 uA at tt, after DONE | 62.3, 37.2 | | | 2.8 uA | idd | extracted | met |
+| selftest, mc_selftest, mc_hot_selftest | passes | 1 | 1, and 40 of 40 samples at 0 C and at 70 C | 1 | | selftest | extracted | met |
+| st_catch_high, st_catch_low | 1 | 1, 1 | 1, 1 | 1, 1 | | stwindow | extracted | met |
+| model_gain | 0.2 dB | 0.0057 | 0.0085 | 0.0082 | 0.19 dB | model | model against extracted | met |
+| mode_step, mode_settle (stretch) | 10 mV, 1 ms | 2.3 mV, 0.061 ms | 3.4 mV, 0.045 ms | 3.1 mV, 0.045 ms | 6.6 mV, 0.94 ms | modestep | extracted | met |
+| mc_mode_step, mc_mode_settle (stretch) | 10 mV, 1 ms, 40 samples | | 0.15 to 53.0 mV, 0.044 to 0.050 ms | | -43.0 mV, 0.95 ms | modestep | extracted | step missed |
+| logic_bench, logic_reset | 0 | 0, 0 | | | | logic | Icarus | met |
+| flow_violations, setup, hold, derate | 0, 0 ns, 0 ns, 5 % | 0, 7996 ns, 0.155 ns, 5 % | | | 0.155 ns | flow | OpenROAD | met |
+| input_dc, mc_input_dc (project) | 50 mV | 3.7 | 1.3, and 38.2 worst of 40 samples | 1.2 | 11.8 mV | op | extracted | met |
+| olg_rest, olg_swing (project) | 80, 70 dB at slow | | 72.9, 69.3 | | -7.1, -0.7 dB | olg | extracted | open |
+| pr_swing (project) | at least 1 Tohm over +/-0.2 V | 2.3 | 2.7 | 1.23 | 0.23 Tohm | prlin | extracted | met |
+| pr_max (project) | at most 10 Tohm at 0 and 70 C | 2.8, 1.39 | 3.6, 1.46 | 2.2, 1.27 | 6.4 Tohm | op | extracted | met |
+| startup_sound (project) | 20 mV, 2 to 3 ms after power-up in sound, worst of four tone phases | 1.5 | 2.1 | 2.8 | 17.2 mV | startsound | extracted | met |
+| startup_sound_cold (project) | the same at fast transistors and 0 C | | | 12.3 | 7.7 mV | startsound | extracted | met |
+| collapse_cm (project) | 25 mV, 200 us after a start from the collapsed state | 3.8 | 0.9 | 4.7 | 20.3 mV | collapse | extracted | met |
+| trim_op (project) | converges | 1 | 1 | 1 | | trimop | extracted | met |
+| selftest_cm (project) | 25 mV | 13.2 | 11.8 | 11.6 | 11.8 mV | selftest | extracted | met |
+| wcomp trip errors (project) | 10 mV at 1.5 V | 0.25, 0.75 | 0.25, 0.75 | 0.25, 0.75 | 9.25 mV | wcomp | schematic | met |
+| mc wcomp trip errors (project) | 10 mV, 40 samples | | worst 3.25, 3.75 | | 6.25 mV | wcomp | schematic | met |
 
-The OTA's open-loop gain misses its project rows after four recorded attempts (see `doc/notes/olg-low-gain.md`), although THD meets its row with 2.5 dB to spare at slow 70 C.
+Three rows stand in `signoff/pending`. startup_gain is new in the specification's limits, and six recorded attempts show that the present pseudo-resistor network cannot bring the gain within 1 dB by 2 ms without freezing 30 to 90 mV of the tone on Cf (`doc/notes/amp-power-up-in-sound.md`). The OTA's open-loop gain misses its project rows after four recorded attempts (`doc/notes/olg-low-gain.md`), although THD meets its row with 2.4 dB to spare at slow 70 C. THD at slow 70 C is set by the n cascodes of the OTA at 0.2 V of swing, and the attempts to widen its margin, which raised the noise at fast, are in `doc/notes/thd-clipping.md`. The stretch row of the mode step over mismatch spreads to 53.0 mV with the samples that this netlist draws.
 
-The rows f_low, thd, the four mc rows of gain and offset, pm_cm, startup_sound, startup_sound_cold, pr_max, pr_swing, input_dc and mc_input_dc are from `signoff sim` runs of commit aff946e on its extracted core, not from a CI run. That commit gives the input pseudo-resistor unit twice its former current, which cuts the offset at 70 C to a third and costs most of pr_swing's margin at fast (`doc/notes/amp-hot-offset.md`). THD at slow 70 C is set by the OTA's n cascodes, and the attempts to raise it are in `doc/notes/thd-clipping.md`. The other rows are from the CI run. mc_input_dc rose from 27.4 to 42.7 mV with the new samples. It follows the output common mode that the CMFB's mismatch sets (42.8 mV in sample 25), and the same sample with the former replica reads 42.68 mV, so the rise comes from the new draw and not from the change.
+### Margins at the hot end
+
+The worst untrimmed offset over the 40 samples at slow 70 C fell from 29.97 mV to 13.0 mV. The input replica has four unit fingers in place of eight, so the input pseudo-resistor unit carries twice its former current while the leakage of the INP diffusion into its VCM well stays the same (`doc/notes/amp-hot-offset.md`). The cost is pr_swing at fast, which fell from 2.0 to 1.23 Tohm. The CMFB's sense mirror is narrower, which moves the pole of its sense node up (pm_cm_hi at fast from 48.5 to 52.4 deg) and halves the self-test's output common-mode error at fast (22.0 to 11.6 mV). The bias P line runs at 1 uA in place of 2 uA, and idd_lo fell from 38.2 to 37.2 uA.
 
 ### The drawn core
 
-`signoff/amp.toml` judges rdo_amp alone: zero DRC errors in KLayout's and Magic's rules, an LVS match of the extracted netlist against `ip/rdo_amp.spice`, the extracted netlist holding Magic's capacitance, amp_gain_hi at every corner, and the planted layout fault (an output unit's n-well tied to VCM) caught by LVS. The core measures about 0.11 mm2. Its feedback capacitors and trim bits are all one 2 um MIM unit, because the kit's vpp capacitors are not extracted from a flat layout (`doc/notes/trim-unit-capacitor.md`), so the trim step is about 4.6 % of the mid code (0.4 to 0.6 dB).
-
-Extraction moved the thinnest margins as follows, against the schematic of the previous CI run. The common-mode phase margin at fast fell from 51.2 to 48.5 deg, idd_lo stayed at 38.2 uA, and THD at slow 70 C stayed at -62.6 dB (-62.7 dB). The worst untrimmed offset over the 40 samples at slow 70 C was 29.97 mV against 30 mV (sigma 7.9 mV), and it is 9.5 mV (sigma 4.1 mV) since the input unit carries twice its former current. Which sample is worst depends on the order of the devices in the netlist, so any change of the layout draws new samples. The self-test's output common mode at fast reads 22.0 mV against 25 mV. noise_hi rose from 8.65 to 9.33 uVrms at fast, because the wiring adds about 0.15 pF to each input.
-
-The extraction adds about 0.4 pF to the ramp node VBST, and the ramp capacitor grew from 1 to 1.4 pF so that the sweep is slow enough at fast 0 C (`doc/notes/amp-power-up-in-sound.md`). The power-up ramp now ends 13.9 to 21.4 ms after power-up on the corners, and up to 37.0 ms over the mismatch samples at slow 70 C, so the watchdog of rdo_seq rose to 6000 edges and the benches restart their clocks later (`doc/notes/bench-clock-restart.md`). DONE rises 12 to 13 CLK edges after the ramp end.
+`signoff/amp.toml` judges rdo_amp alone: zero DRC errors in KLayout's and Magic's rules, an LVS match of the extracted netlist against `ip/rdo_amp.spice`, the extracted netlist holding Magic's capacitance, amp_gain_hi at every corner, and the planted layout fault (an output unit's n-well tied to VCM) caught by LVS. The core measures about 0.11 mm2. Its feedback capacitors and trim bits are all one 2 um MIM unit, because the kit's vpp capacitors are not extracted from a flat layout (`doc/notes/trim-unit-capacitor.md`), so the trim step is about 4.6 % of the mid code (0.4 to 0.6 dB). Which mismatch sample is worst depends on the order of the devices in the netlist, so any change of the layout draws new samples. noise_hi is 9.34 uVrms at fast, because the wiring adds about 0.15 pF to each input.
 
 | Step | CPU time |
 |---|---|
 | `make layout` (Magic, layout script) | 5.0 s |
 | `make extract` (Magic, flat extraction) | 3.6 s |
-| LVS and extraction inside `signoff run` | 6 s |
-| Slowest extracted bench: selftest at tt | 140 s |
+| LVS and extraction inside `signoff run` | 5 s |
 
 ### The start-up in sound
 
-Each side's DC path is one input unit in a VCM well and one output unit in the output's well, with gate networks that run at 41 pA or more, so junction leakage at 70 C no longer sets the output's DC level (`doc/notes/amp-pseudo-resistor-hot.md`). The path reads 1.3 to 3.5 Tohm on the corners at 0 and 70 C. `.noise` leaves the pseudo-resistors' own noise out, and a hand estimate adds about 1.5 uVrms at fast (`doc/notes/noise-pseudo-resistor.md`).
+Each side's DC path is one input unit in a VCM well and one output unit in the output's well, with gate networks that run at 41 pA or more, so junction leakage at 70 C no longer sets the output's DC level (`doc/notes/amp-pseudo-resistor-hot.md`). The path reads 1.27 to 3.6 Tohm on the corners at 0 and 70 C. `.noise` leaves the pseudo-resistors' own noise out, and a hand estimate adds about 1.5 uVrms at fast (`doc/notes/noise-pseudo-resistor.md`).
 
-After every power-up reset the pseudo-resistors are boosted and ramped back, and a detector in rdo_bias ends the ramp. CLK may stop while the ramp runs, but it must run for DONE to rise (`doc/sequencer.md`). With a full-scale 1 kHz tone from time zero, the differential output averages 3.4, 1.2 and 5.5 mV over 2 to 3 ms at tt, slow and fast, and 6.9 mV at fast 0 C, and 12.5, 16.5 and 44.1 mV over the millisecond from 1 ms after DONE (startsound bench, `done_sound_mv`, no row, commit aff946e). Over 40 mismatch samples at slow, in `signoff sim` runs of the startsound bench outside CI, the 2 to 3 ms average reaches 5.0 mV at 0 C and 3.8 mV at 70 C. Until DONE the channel high-passes the tone, so you must wait for DONE before you rely on its gain. The self-test started at DONE reads steps of 389.5 to 393.2, 377.8 to 380.2 and 400.2 to 405.2 mV at tt, slow and fast, and 374.5 to 382.7 mV over the mismatch samples at slow 0 and 70 C, against a window of 356.5 mV to 448.8 mV.
+After every power-up reset the pseudo-resistors are boosted and ramped back, and a detector in rdo_bias ends the ramp. The ramp capacitor is 2.45 pF, so that a 1 kHz tone that plays from power-up leaves at most 20 mV over 2 to 3 ms at every phase of the tone at the release. The startsound bench starts the channel at four such phases and judges the worst. In the CI run the worst phase left 1.5, 2.1 and 2.8 mV at tt, slow and fast, and 12.3 mV at fast 0 C, and the tone left 1.2 to 16.1 mV over the millisecond from 1 ms after DONE (`done_sound_mv`, no row). The slow sweep is also why the channel still high-passes the tone at 2 ms: over 2 to 3 ms a 1 kHz tone comes out 13 to 27 dB below its settled level, so startup_gain is open. The ramp ends 13.7 ms after power-up at fast 0 C, 18.7 ms at fast, 23.6 ms at tt and 30.4 ms at slow, and up to 55.5 ms over the mismatch samples at slow 70 C. DONE rises 12 to 13 CLK edges after it, and the watchdog of rdo_seq ends a ramp that never ends after 9000 edges (90 ms). CLK may stop while the ramp runs, but it must run for DONE to rise (`doc/sequencer.md`). Lower tones leave more offset at power-up (`make startsound-tones`): 68 to 298 mV for 100 Hz and 11 to 29 mV for 300 Hz, decaying with the pseudo-resistors' time constant.
+
+The self-test started at DONE reads steps of 389.6 to 393.2, 377.8 to 380.2 and 400.4 to 405.3 mV at tt, slow and fast, and 373.7 to 383.9 mV over the mismatch samples at slow 0 and 70 C, against a window of 356.5 mV to 448.8 mV.
 
 ### CPU time of the whole-channel benches
 
-Each figure is the ngspice analysis time that the deck prints with `rusage time`, from the logs of the same CI run (eight runs in parallel on 8 cores), on the extracted core. The clock runs only over power-up, from just after the ramp has ended, and where the logic acts, so most of the power-up ramp is simulated with no clock.
+Each figure is the ngspice analysis time that the deck prints with `rusage time`, from the logs of the same CI run (eight runs in parallel on 8 cores), on the extracted core. The selftest, stwindow, modestep and startsound benches restart their clock when RAMP_END rises, read inside the channel, and stop a fixed time after it, so each run simulates its own ramp with no clock and no time after its last figure (`benches/restart_clock.spice`). The channel and idd benches restart their clock at a fixed time after the latest ramp end of their corners.
 
-| Bench | CPU time at slow |
-|---|---|
-| channel (power-up, ramp, tone, mode change) | 92 s |
-| selftest | 110 s, and 56 to 116 s for each of the 80 mismatch samples at 0 and 70 C |
-| stwindow | 63 to 74 s for each of its five transients |
-| modestep | 53 s, and 50 to 80 s for each of the 40 mismatch samples |
-| startsound | 48 s |
-| thd | 21 to 39 s for each mode and temperature |
-| wcomp | 8 to 9 s for each run and sample |
+| Bench | CPU time at slow | All runs in CI |
+|---|---|---|
+| channel (power-up, ramp, tone, mode change) | 86 s | 5.5 min for three corners |
+| selftest | 59 s, and 30 to 54 s for each of the 80 mismatch samples at 0 and 70 C | 53.7 min for 83 runs |
+| stwindow | 42 to 48 s for each of its five transients | 9.7 min for 15 runs |
+| modestep | 37 s, and 21 to 41 s for each of the 40 mismatch samples | 21.3 min for 43 runs |
+| startsound | 130 s for the run past DONE, 16 to 25 s for each of the three short ones | 11.1 min for 16 runs |
+| thd | 27 to 51 s for each mode and temperature | 2.5 min |
+| wcomp | 8 to 12 s for each run and sample | 6.5 min |
 
-The idd bench, a transient at tt only, took 115 s. The measurement tests in `tests/` run side by side before the sign-off and took about 3 minutes. The whole CI run took 34 minutes on 8 cores.
+The design review measured 272 CPU-minutes for the 83 selftest runs and 119 for the 43 modestep runs of commit 3dcf311 on this machine, so both benches now take less than a fifth of that. PAIRED_RUNS The idd bench, a transient at tt only, took 83 s. The measurement tests in `tests/` run side by side before the sign-off. The whole CI run took 23.6 minutes on 8 cores and about 156 CPU-minutes (the shell's user and system time).
 
 ## Running it
 
@@ -121,7 +122,7 @@ bash .ci/run
 
 to install the packages that CI needs and run the tests (`make test`). `make test` draws and extracts the core, runs the measurement checks in `tests/`, then `signoff run` on each configuration in `signoff/` (`readout.toml` for the channel and `amp.toml` for the drawn core), and prints `signoff/pending`. The last line of `signoff run` is its verdict. Only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and it is what the channel reaches today.
 
-To run one bench at one corner, use `make sim BENCH=ac CORNER=slow`. `make layout` writes `build/gds/rdo_amp.gds`, `make extract` writes the netlist that the benches simulate (`build/layout/rdo_amp.spice`), and `make layout-png` renders `doc/rdo_amp_layout.png` with KLayout's Python module (`$PYTHON_EXE`). `make datasheet` draws the plots of `doc/datasheet.md` from its own simulations (matplotlib from PyPI, into `build/venv`). `make model-noise`, `make model-snr` and `make model-steps` write the model's records in `records/`. Other targets are `make logic` (the sequencer's testbenches), `make flow` (the OpenROAD flow) and `make modestep-mc` (the mode step over 40 mismatch samples at slow into `build/records`, which CI now also runs through the stretch rows mc_mode_step and mc_mode_settle).
+To run one bench at one corner, use `make sim BENCH=ac CORNER=slow`. `make startsound-tones` records the offsets that 100 Hz and 300 Hz tones leave at power-up, outside CI. `make layout` writes `build/gds/rdo_amp.gds`, `make extract` writes the netlist that the benches simulate (`build/layout/rdo_amp.spice`), and `make layout-png` renders `doc/rdo_amp_layout.png` with KLayout's Python module (`$PYTHON_EXE`). `make datasheet` draws the plots of `doc/datasheet.md` from its own simulations (matplotlib from PyPI, into `build/venv`). `make model-noise`, `make model-snr` and `make model-steps` write the model's records in `records/`. Other targets are `make logic` (the sequencer's testbenches), `make flow` (the OpenROAD flow) and `make modestep-mc` (the mode step over 40 mismatch samples at slow into `build/records`, which CI now also runs through the stretch rows mc_mode_step and mc_mode_settle).
 
 ## Layout of the repository
 

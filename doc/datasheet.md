@@ -36,9 +36,11 @@ The channel contains the charge amplifier rdo_amp (two OTA segments, common-mode
 
 ### Power-up
 
-Hold RST_N low until VDD is up and CLK has given at least one rising edge. When you release RST_N, the sequencer resets the amplifier, holds its pseudo-resistors at their lowest value for 10 edges and then lets an analog ramp return them to their normal value of 1.3 to 3.5 Tohm. The amplifier settles in silence within 0.14 ms, but it high-passes the input until the ramp has ended. A detector ends the ramp 14 to 21 ms after power-up on the corners, and up to 37 ms at slow 70 C with mismatch, and DONE rises 12 to 13 CLK edges later. If the detector never fires, a watchdog ends the ramp after 6000 CLK edges (60 ms). You must wait for DONE before you rely on the gain. CLK may stop while the ramp runs, but it must run for DONE to rise.
+Hold RST_N low until VDD is up and CLK has given at least one rising edge. When you release RST_N, the sequencer resets the amplifier, holds its pseudo-resistors at their lowest value for 10 edges and then lets an analog ramp return them to their normal value of 1.3 to 3.5 Tohm. The amplifier settles in silence within 0.14 ms, but it high-passes the input until the ramp has ended. A detector ends the ramp about 13.7 ms after power-up at fast 0 C, 18.7 ms at fast, 23.6 ms at tt, 30.4 ms at slow and 39.2 ms at slow 70 C, and DONE rises 12 to 13 CLK edges later. If the detector never fires, a watchdog ends the ramp after 9000 CLK edges (90 ms). You must wait for DONE before you rely on the gain. CLK may stop while the ramp runs, but it must run for DONE to rise.
 
-A tone that already plays at power-up leaves little offset, because the ramp sweeps the pseudo-resistors down through the audio band. With a 40 mV peak tone from time zero, the output averages at most 7 mV over 2 to 3 ms after power-up on the corners and at fast 0 C, and at most 5 mV over mismatch at slow. The offset that such a tone leaves 1 ms after DONE is 12 to 44 mV on the corners, and it decays with the pseudo-resistors' time constant.
+Note that the channel does not yet meet the specification's start-up within 2 ms when a tone plays from power-up. Over 2 to 3 ms after power-up a 1 kHz tone comes out 13 to 27 dB below its settled level (see the open rows). In silence the output has settled by 0.14 ms.
+
+A tone that already plays at power-up leaves little offset at 1 kHz, because the ramp sweeps the pseudo-resistors slowly down through the audio band. With a 40 mV peak tone from time zero, at the worst of four phases of the tone at the release, the output averages at most 2.8 mV over 2 to 3 ms after power-up on the corners and 12.3 mV at fast 0 C. The offset that a 1 kHz tone leaves 1 ms after DONE is 1.0 to 16.1 mV. Lower tones leave more, because the ramp ends while the corner is still some tens of hertz. A 300 Hz tone leaves 11 to 29 mV and a 100 Hz tone 68 to 298 mV, which decay with the pseudo-resistors' time constant of 0.13 to 0.35 s (`make startsound-tones`, extracted core).
 
 ### Changing mode
 
@@ -54,32 +56,35 @@ Raise TEST after DONE. The sequencer resets the amplifier, forces the mid trim c
 
 ## Performance
 
-The figures below come from the CI run of commit fad5073 (`signoff run` of `signoff/readout.toml`, spec/table.md). Extracted means the extracted layout of rdo_amp with the schematics of the other analog blocks, schematic means schematics only, and model means the real-number model. Slow is ss at 1.5 V and 0 C, fast is ff at 1.95 V and 70 C, both with the passives at their matching extremes, and tt is 1.8 V and 27 C.
+The figures below come from the CI run of commit 55ab8c2 (`signoff run` of `signoff/readout.toml`, spec/table.md). Extracted means the extracted layout of rdo_amp with the schematics of the other analog blocks, schematic means schematics only, and model means the real-number model. Slow is ss at 1.5 V and 0 C, fast is ff at 1.95 V and 70 C, both with the passives at their matching extremes, and tt is 1.8 V and 27 C.
 
 | Parameter | Condition | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|---|
 | Gain, trimmed | 1 kHz, high and low mode | 19.83 dB | 20.19 dB | 19.88 dB | 19 to 21 dB | extracted |
-| Low-frequency corner | -3 dB, both modes | | | 1.18 Hz | 100 Hz | extracted |
+| Low-frequency corner | -3 dB, both modes | | | 1.22 Hz | 100 Hz | extracted |
 | Input-referred noise | 300 Hz to 10 kHz, high mode | 8.6 uVrms | 8.2 uVrms | 9.3 uVrms | 12 uVrms | extracted, .noise |
-| Input-referred noise | 300 Hz to 10 kHz, low mode | 11.5 uVrms | 10.9 uVrms | 12.9 uVrms | 18 uVrms | extracted, .noise |
-| THD | 0.8 Vpp, 1 kHz, high mode, 0 C and 70 C | | -69.9, -62.5 dB | | -60 dB | extracted |
-| THD | 0.8 Vpp, 1 kHz, low mode, 0 C and 70 C | | -70.3, -63.4 dB | | -60 dB | extracted |
+| Input-referred noise | 300 Hz to 10 kHz, low mode | 11.5 uVrms | 10.9 uVrms | 13.0 uVrms | 18 uVrms | extracted, .noise |
+| THD | 0.8 Vpp, 1 kHz, high mode, 0 C and 70 C | | -69.7, -62.4 dB | | -60 dB | extracted |
+| THD | 0.8 Vpp, 1 kHz, low mode, 0 C and 70 C | | -70.0, -63.3 dB | | -60 dB | extracted |
 | Phase margin, main loop | high and low mode | 88.6, 89.2 deg | 87.3, 88.5 deg | 88.9, 89.6 deg | 55 deg | extracted |
-| Phase margin, common-mode loop | high and low mode | 49.7, 63.0 deg | 53.7, 65.1 deg | 48.3, 63.1 deg | 45 deg | extracted |
-| Supply current | high and low mode, after DONE | 63.4, 38.2 uA | | | 70, 40 uA | extracted |
+| Phase margin, common-mode loop | high and low mode | 52.8, 64.9 deg | 55.7, 66.3 deg | 52.4, 65.9 deg | 45 deg | extracted |
+| Supply current | high and low mode, after DONE | 62.3, 37.2 uA | | | 70, 40 uA | extracted |
 | Start-up in silence | supply ramp to settled output | 0.135 ms | 0.135 ms | 0.135 ms | 2 ms | extracted |
-| Mode-change step | silent input | 2.3 mV | 3.4 mV | 3.0 mV | 10 mV (stretch) | extracted |
-| Start-up in sound | 2 to 3 ms, 40 mV peak tone from power-up | 3.4 mV | 1.2 mV | 5.5 mV, and 6.9 mV at 0 C | 20 mV | extracted |
-| Gain over mismatch | 40 samples at 0 C and 70 C | | 20.13 to 20.21 dB | | 19.5 to 20.5 dB | extracted |
-| Untrimmed output offset | 40 samples at 0 C, high and low mode | | -2.9 to 2.2, -3.8 to 3.0 mV | | 30 mV | extracted |
-| Untrimmed output offset | 40 samples at 70 C, high and low mode | | -7.9 to 6.0, -9.5 to 7.9 mV | | 30 mV | extracted |
+| Gain in sound at 2 ms | 2 to 3 ms, 40 mV peak 1 kHz tone from power-up, against the settled gain | -21.7 dB | -13.4 dB | -26.9 dB | within 1 dB (not met) | extracted |
+| Start-up in sound | 2 to 3 ms, 40 mV peak 1 kHz tone from power-up, worst of four phases | 1.5 mV | 2.1 mV | 2.8 mV, and 12.3 mV at 0 C | 20 mV | extracted |
+| Mode-change step | silent input | 2.3 mV | 3.4 mV | 3.1 mV | 10 mV (stretch) | extracted |
+| Gain over mismatch | 40 samples at 0 C and 70 C | | 20.13 to 20.20 dB | | 19.5 to 20.5 dB | extracted |
+| Untrimmed output offset | 40 samples at 0 C, high and low mode | | -2.4 to 3.0, -4.5 to 3.2 mV | | 30 mV | extracted |
+| Untrimmed output offset | 40 samples at 70 C, high and low mode | | -7.0 to 7.2, -13.0 to 9.5 mV | | 30 mV | extracted |
 | Self-test | corners, and 40 samples at 0 C and 70 C | pass | pass | pass | pass | extracted |
-| Self-test steps | four steps at the strobes | 389.5 to 393.2 mV | 377.8 to 380.2 mV | 400.2 to 405.2 mV | 356.5 to 448.8 mV | extracted |
+| Self-test steps | four steps at the strobes | 389.6 to 393.2 mV | 377.8 to 380.2 mV | 400.4 to 405.3 mV | 356.5 to 448.8 mV | extracted |
 | Comparator trip error | 1.5 V, and 40 samples at slow | 0.25, 0.75 mV | worst 3.75 mV | 0.25, 0.75 mV | 10 mV | schematic |
-| Model agreement | gain at 1 kHz, worse mode | 0.006 dB | 0.009 dB | 0.012 dB | 0.2 dB | model against extracted |
+| Model agreement | gain at 1 kHz, worse mode | 0.006 dB | 0.009 dB | 0.008 dB | 0.2 dB | model against extracted |
 | Model noise agreement | 300 Hz to 10 kHz, both modes | -0.28, +0.14 dB | -0.26, +0.17 dB | -0.31, +0.09 dB | 1 dB | model against extracted, `records/model-noise.md` |
 | Signal-to-noise ratio | 0.8 Vpp, 300 Hz to 10 kHz and A-weighted, high mode | 70.6, 70.2 dB | | | | model, `records/model-snr.md` |
 | Signal-to-noise ratio | the same, low mode | 67.9, 67.6 dB | | | | model, `records/model-snr.md` |
+
+The model's noise and signal-to-noise records were made on an earlier commit, fad5073, before the changes of the CMFB mirror, the bias P line and the input replica, and were not made again.
 
 ## Curves
 
@@ -93,21 +98,20 @@ Each plot is generated by `make datasheet` (`scripts/datasheet.py`) from its own
 
 ![Power-up and mode change](datasheet/power_up_mode.png)
 
-The channel bench stops CLK between power-up and 24 ms to save simulation time, so in this plot DONE rises at the clock's restart and not 13 edges after RAMP_END, as it does with a running clock.
+The channel bench stops CLK between power-up and its restart after the ramp end to save simulation time, so in this plot DONE rises at the clock's restart and not 13 edges after RAMP_END, as it does with a running clock. The plots were drawn on commit fad5073, with the 1.4 pF ramp capacitor of that commit, and were not drawn again.
 
 ![Self-test steps](datasheet/selftest_steps.png)
 
 ## Open rows
 
-These rows are not met. The two open-loop gain rows stand in `signoff/pending` after four recorded attempts, and the mismatch row of the mode step is a stretch row, which gates nothing.
+These rows are not met. startup_gain stands in `signoff/pending` after six recorded attempts, the two open-loop gain rows after four, and the mismatch row of the mode step is a stretch row, which gates nothing.
 
 | Row | Figure | Limit |
 |---|---|---|
+| Gain over 2 to 3 ms after power-up with a tone playing, against the settled gain | -26.9 dB at fast, -21.7 dB at tt, -13.4 dB at slow | within 1 dB |
 | OTA open-loop gain at rest (project) | 72.9 dB at slow | 80 dB |
 | OTA open-loop gain at 0.2 V swing (project) | 69.3 dB at slow | 70 dB |
-| Mode-change step over 40 mismatch samples (stretch) | up to 37.0 mV at slow | 10 mV |
-
-Note that the common-mode phase margin at fast is 3.3 deg above its limit.
+| Mode-change step over 40 mismatch samples (stretch) | up to 53.0 mV at slow | 10 mV |
 
 ## Layout
 
