@@ -104,7 +104,7 @@ Each figure is the ngspice analysis time that the deck prints with `rusage time`
 | thd | 27 to 51 s for each mode and temperature | 2.5 min |
 | wcomp | 8 to 12 s for each run and sample | 6.5 min |
 
-The design review measured 272 CPU-minutes for the 83 selftest runs and 119 for the 43 modestep runs of commit 3dcf311 on this machine, so both benches now take less than a fifth of that. PAIRED_RUNS The idd bench, a transient at tt only, took 83 s. The measurement tests in `tests/` run side by side before the sign-off. The whole CI run took 23.6 minutes on 8 cores and about 156 CPU-minutes (the shell's user and system time).
+The design review measured 272 CPU-minutes for the 83 selftest runs and 119 for the 43 modestep runs of commit 3dcf311 on this machine, and both now take less than a fifth of that. Against the CI run of fad5073 in the previous version of this table (selftest 56 to 116 s and modestep 50 to 80 s a mismatch sample), the sample runs take about half. The nominal runs at slow gain less, because the slow corner's ramp now lasts 30 ms. Run side by side with 3dcf311 on this machine, the selftest bench at slow took 43.4 s against 58.4 s and the modestep bench 33.3 s against 53.8 s. The idd bench, a transient at tt only, took 83 s. The measurement tests in `tests/` run side by side before the sign-off. The whole CI run took 23.6 minutes on 8 cores and about 156 CPU-minutes (the shell's user and system time).
 
 ## Running it
 

@@ -21,3 +21,9 @@ The slower ramp was kept, because it sweeps the pseudo-resistors more gently and
 ## Larger ramp capacitor
 
 The ramp capacitor grew from 1 pF to 1.4 pF to slow the sweep at fast 0 C (`doc/notes/amp-power-up-in-sound.md`), and the ramp ends about 1.2 times later again. The restarts moved to 19 ms (idd), 24 ms (channel and stwindow), 25 ms (startsound), 33 ms (modestep) and 40 ms (selftest), each about 3 to 5 ms after the latest ramp end that its corners and samples reach.
+
+## Restart at the ramp end
+
+Fixed restarts had to lie after the latest ramp end of any corner and sample, so most runs simulated milliseconds of ramp that no figure read, and every slower ramp moved six decks. With the 2.45 pF ramp capacitor the ramp ends up to 55.5 ms after power-up over the mismatch samples at slow 70 C, against 30.4 ms at slow 0 C.
+
+The selftest, stwindow, modestep and startsound benches now include `benches/restart_clock.spice`. It reads RAMP_END inside the channel from 1 ms on, latches its rise, and starts a digital oscillator that idles at 1 Hz until then, so the ramp still runs with no clock breakpoints. A digital delay of the same latch stops the run with `stop when` a fixed time after the ramp end, and modestep times its three clock bursts and both mode changes from it. A ramp that never ends stops the run at 90 ms with missing figures, and the watchdog of rdo_seq rose from 6000 to 9000 edges so that it stays beyond the slowest ramp. The channel and idd benches keep fixed restarts at 33 ms and 25 ms, after the latest ramp end of their corners.
