@@ -86,7 +86,7 @@ The worst untrimmed offset over the 40 samples at slow 70 C fell from 29.97 mV t
 
 Each side's DC path is one input unit in a VCM well and one output unit in the output's well, with gate networks that run at 41 pA or more, so junction leakage at 70 C no longer sets the output's DC level (`doc/notes/amp-pseudo-resistor-hot.md`). The path reads 1.27 to 3.6 Tohm on the corners at 0 and 70 C. `.noise` leaves the pseudo-resistors' own noise out, and a hand estimate adds about 1.5 uVrms at fast (`doc/notes/noise-pseudo-resistor.md`).
 
-After every power-up reset the pseudo-resistors are boosted and ramped back, and a detector in rdo_bias ends the ramp. The ramp capacitor is 2.45 pF, so that a 1 kHz tone that plays from power-up leaves at most 20 mV over 2 to 3 ms at every phase of the tone at the release. The startsound bench starts the channel at four such phases and judges the worst. In the CI run the worst phase left 1.5, 2.1 and 2.8 mV at tt, slow and fast, and 12.3 mV at fast 0 C, and the tone left 1.2 to 16.1 mV over the millisecond from 1 ms after DONE (`done_sound_mv`, no row). The slow sweep is also why the channel still high-passes the tone at 2 ms: over 2 to 3 ms a 1 kHz tone comes out 13 to 27 dB below its settled level, so startup_gain is open. The ramp ends 13.7 ms after power-up at fast 0 C, 18.7 ms at fast, 23.6 ms at tt and 30.4 ms at slow, and up to 55.5 ms over the mismatch samples at slow 70 C. DONE rises 12 to 13 CLK edges after it, and the watchdog of rdo_seq ends a ramp that never ends after 9000 edges (90 ms). CLK may stop while the ramp runs, but it must run for DONE to rise (`doc/sequencer.md`). Lower tones leave more offset at power-up (`make startsound-tones`): 68 to 298 mV for 100 Hz and 11 to 29 mV for 300 Hz, decaying with the pseudo-resistors' time constant.
+After every power-up reset the pseudo-resistors are boosted and ramped back, and a detector in rdo_bias ends the ramp. The ramp capacitor is 2.45 pF, so that a 1 kHz tone that plays from power-up leaves at most 20 mV over 2 to 3 ms at every phase of the tone at the release. The startsound bench starts the channel at four such phases and judges the worst. In the CI run the worst phase left 1.5, 2.1 and 2.8 mV at tt, slow and fast, and 12.3 mV at fast 0 C, and the tone left 1.2 to 16.1 mV over the millisecond from 1 ms after DONE (`done_sound_mv`, no row). The slow sweep is also why the channel still high-passes the tone at 2 ms: over 2 to 3 ms a 1 kHz tone comes out 13 to 27 dB below its settled level, so startup_gain is open. The ramp ends 13.7 ms after power-up at fast 0 C, 18.7 ms at fast, 23.6 ms at tt and 30.4 ms at slow, and up to 55.9 ms over the mismatch samples at slow 70 C (DONE at 56.0 ms). DONE rises 12 to 13 CLK edges after it, and the watchdog of rdo_seq ends a ramp that never ends after 9000 edges (90 ms). CLK may stop while the ramp runs, but it must run for DONE to rise (`doc/sequencer.md`). Lower tones leave more offset at power-up (`make startsound-tones`): 68 to 298 mV for 100 Hz and 11 to 29 mV for 300 Hz, decaying with the pseudo-resistors' time constant.
 
 The self-test started at DONE reads steps of 389.6 to 393.2, 377.8 to 380.2 and 400.4 to 405.3 mV at tt, slow and fast, and 373.7 to 383.9 mV over the mismatch samples at slow 0 and 70 C, against a window of 356.5 mV to 448.8 mV.
 

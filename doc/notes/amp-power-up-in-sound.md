@@ -143,3 +143,14 @@ No setting of the present network meets both rows. The 2.45 pF capacitor is adop
 | fast, 0 C | 297.7 mV | 21.2 mV | 16.1 mV |
 
 The detector cuts the ramp when the corner is still some tens of hertz, a sizeable fraction of a 100 Hz tone, so the cut freezes a large part of that tone, and the offset then decays with the pseudo-resistors' time constant of 0.13 to 0.35 s. No row judges these offsets.
+
+### Mismatch
+
+The startsound bench ran over the 40 mismatch samples at slow, at 0 C and at 70 C, in `signoff sim signoff/readout.toml startsound --corner slow --at temp=T --samples 40` outside CI, on commit 55ab8c2 (extracted core). The figures below cover the 40 samples and the nominal run.
+
+| Temperature | startup_sound_mv, worst phase | startup_gain_db | done_sound_mv | DONE |
+|---|---|---|---|---|
+| 0 C | 0.9 to 7.1 mV | -20.7 to -8.5 dB | 0.5 to 45.6 mV | 22.5 to 48.1 ms |
+| 70 C | 0.3 to 3.0 mV | -34.8 to -25.4 dB | 0.7 to 36.7 mV | 30.8 to 56.0 ms |
+
+Every sample keeps the start-up in sound within its 20 mV, and none comes within 1 dB of the settled gain over 2 to 3 ms. The latest DONE, 56.0 ms, lies within the watchdog's 90 ms.
