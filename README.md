@@ -1,6 +1,6 @@
 # kumic-charge-readout
 
-This is one channel of a SKY130 MEMS-microphone interface. A fully differential charge amplifier reads a dual-backplate sensor (1 pF per side) with a gain of 20 dB into 2 pF loads, from one supply of 1.5 to 1.95 V over 0 to 70 C. Its OTA is built as two matched folded-cascode segments, and low mode switches segment B off to save half the OTA current for about 3 dB more noise. A production self-test injects a known charge step of each polarity in both modes and judges the output with a pair of clocked window comparators. The sequencer rdo_seq runs power-up, the click-free mode change and the self-test. The amplifier's DC feedback is a pair of subthreshold pseudo-resistors of 2.5 to 5 Tohm on each side. After every power-up reset a boost lowers them and a ramp brings them back, so a tone that is already playing at power-up leaves no offset, and DONE rises once that ramp has ended.
+This is one channel of a SKY130 MEMS-microphone interface. A fully differential charge amplifier reads a dual-backplate sensor (1 pF per side) with a gain of 20 dB into 2 pF loads, from one supply of 1.5 to 1.95 V over 0 to 70 C. Its OTA is built as two matched folded-cascode segments, and low mode switches segment B off to save half the OTA current for about 3 dB more noise. A production self-test injects a known charge step of each polarity in both modes and judges the output with a pair of clocked window comparators. The sequencer rdo_seq runs power-up, the click-free mode change and the self-test. The amplifier's DC feedback is a pair of subthreshold pseudo-resistors of 1.3 to 3.6 Tohm on each side. After every power-up reset a boost lowers them and a ramp brings them back, so a 1 kHz tone that is already playing at power-up leaves little offset, and DONE rises once that ramp has ended. The channel settles within 0.14 ms in silence, but with a tone playing it reaches its gain only well after 2 ms, so the specification's row startup_gain is still open (see Results).
 
 ```
  VREF 1.2 V                                           IREF 1 uA
