@@ -46,12 +46,12 @@ The figures below are from the CI run of commit 55ab8c2 (`bash .ci/run` on a cle
 | mc_hot_offset_hi, mc_hot_offset_lo | 30 mV, 40 samples at 70 C | | -7.0 to 7.2, -13.0 to 9.5 | | 17.0 mV | mc | extracted | met |
 | pm_dm_hi, pm_dm_lo | 55 deg | 88.6, 89.2 | 87.3, 88.5 | 88.9, 89.6 | 32.3 deg | stab | extracted | met |
 | pm_cm_hi, pm_cm_lo | 45 deg | 52.8, 64.9 | 55.7, 66.3 | 52.4, 65.9 | 7.4 deg | stab | extracted | met |
-| idd_hi, idd_lo | 70, 40 uA at tt, after DONE | 62.3, 37.2 | | | 2.8 uA | idd | extracted | met |
+| idd_hi, idd_lo | 70, 40 uA at tt, VDD pin with the 1 uA IREF, high and low mode, after DONE | 62.3, 37.2 | | | 2.8 uA | idd | extracted | met |
 | selftest, mc_selftest, mc_hot_selftest | passes | 1 | 1, and 40 of 40 samples at 0 C and at 70 C | 1 | | selftest | extracted | met |
 | st_catch_high, st_catch_low | 1 | 1, 1 | 1, 1 | 1, 1 | | stwindow | extracted | met |
 | model_gain | 0.2 dB | 0.0057 | 0.0085 | 0.0082 | 0.19 dB | model | model against extracted | met |
-| mode_step, mode_settle (stretch) | 10 mV, 1 ms | 2.3 mV, 0.061 ms | 3.4 mV, 0.045 ms | 3.1 mV, 0.045 ms | 6.6 mV, 0.94 ms | modestep | extracted | met |
-| mc_mode_step, mc_mode_settle (stretch) | 10 mV, 1 ms, 40 samples | | 0.15 to 53.0 mV, 0.044 to 0.050 ms | | -43.0 mV, 0.95 ms | modestep | extracted | step missed |
+| mode_step, mode_settle (stretch) | 10 mV, 1 ms, mid trim code | 2.3 mV, 0.061 ms | 3.4 mV, 0.045 ms | 3.1 mV, 0.045 ms | 6.6 mV, 0.94 ms | modestep | extracted | met |
+| mc_mode_step, mc_mode_settle (stretch) | 10 mV, 1 ms, 40 samples, mid trim code | | 0.15 to 53.0 mV, 0.044 to 0.050 ms | | -43.0 mV, 0.95 ms | modestep | extracted | step missed |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | logic | Icarus | met |
 | flow_violations, setup, hold, derate | 0, 0 ns, 0 ns, 5 % | 0, 7996 ns, 0.155 ns, 5 % | | | 0.155 ns | flow | OpenROAD | met |
 | input_dc, mc_input_dc (project) | 50 mV | 3.7 | 1.3, and 38.2 worst of 40 samples | 1.2 | 11.8 mV | op | extracted | met |

@@ -10,7 +10,7 @@ The channel contains the charge amplifier rdo_amp (two OTA segments, common-mode
 |---|---|---|
 | VDD, VSS | supply | 1.5 to 1.95 V, shared by the analog blocks and the logic |
 | IREF | in | Bias current, 1 uA into the pin |
-| VREF | in | Reference voltage, 1.2 V, which sets VCM, the test step and both thresholds |
+| VREF | in | Reference voltage, 1.2 V, which sets VCM, the test step and both thresholds. The resistor string of rdo_refdiv loads the source and draws 5.3 uA at tt (`vref_ua` of the idd bench, extracted) |
 | INP, INN | in | Sensor backplates |
 | OUTP, OUTN | out | Differential output, common mode at VCM (about 0.8 V) |
 | CLK | in | 100 kHz clock for the sequencer and the comparators, may stop |
@@ -44,7 +44,7 @@ A tone that already plays at power-up leaves little offset at 1 kHz, because the
 
 ### Changing mode
 
-Change MODE at any time after DONE. The sequencer turns segment B's bias and its output cascodes on or off one at a time, two CLK edges apart, and the output steps by 2 to 3.5 mV on the corners. Over mismatch the step can reach tens of millivolts (see the open rows). The step settles within 0.05 ms.
+Change MODE at any time after DONE. The sequencer turns segment B's bias and its output cascodes on or off one at a time, two CLK edges apart. At the mid trim code the output steps by 2 to 3.5 mV on the corners, and by more at a lower code, which raises the gain. Over mismatch the step can reach tens of millivolts (see the open rows). The step settles within 0.05 ms.
 
 ### Trimming the gain
 
@@ -68,11 +68,11 @@ The figures below come from the CI run of commit 55ab8c2 (`signoff run` of `sign
 | THD | 0.8 Vpp, 1 kHz, low mode, 0 C and 70 C | | -70.0, -63.3 dB | | -60 dB | extracted |
 | Phase margin, main loop | high and low mode | 88.6, 89.2 deg | 87.3, 88.5 deg | 88.9, 89.6 deg | 55 deg | extracted |
 | Phase margin, common-mode loop | high and low mode | 52.8, 64.9 deg | 55.7, 66.3 deg | 52.4, 65.9 deg | 45 deg | extracted |
-| Supply current | high and low mode, after DONE | 62.3, 37.2 uA | | | 70, 40 uA | extracted |
+| Supply current | VDD pin with the 1 uA IREF, high and low mode, after DONE | 62.3, 37.2 uA | | | 70, 40 uA | extracted |
 | Start-up in silence | supply ramp to settled output | 0.135 ms | 0.135 ms | 0.135 ms | 2 ms | extracted |
 | Gain in sound at 2 ms | 2 to 3 ms, 40 mV peak 1 kHz tone from power-up, against the settled gain | -21.7 dB | -13.4 dB | -26.9 dB | within 1 dB (not met) | extracted |
 | Start-up in sound | 2 to 3 ms, 40 mV peak 1 kHz tone from power-up, worst of four phases | 1.5 mV | 2.1 mV | 2.8 mV, and 12.3 mV at 0 C | 20 mV | extracted |
-| Mode-change step | silent input | 2.3 mV | 3.4 mV | 3.1 mV | 10 mV (stretch) | extracted |
+| Mode-change step | silent input, mid trim code | 2.3 mV | 3.4 mV | 3.1 mV | 10 mV (stretch) | extracted |
 | Gain over mismatch | 40 samples at 0 C and 70 C | | 20.13 to 20.20 dB | | 19.5 to 20.5 dB | extracted |
 | Untrimmed output offset | 40 samples at 0 C, high and low mode | | -2.4 to 3.0, -4.5 to 3.2 mV | | 30 mV | extracted |
 | Untrimmed output offset | 40 samples at 70 C, high and low mode | | -7.0 to 7.2, -13.0 to 9.5 mV | | 30 mV | extracted |
@@ -111,7 +111,7 @@ These rows are not met. startup_gain stands in `signoff/pending` after six recor
 | Gain over 2 to 3 ms after power-up with a tone playing, against the settled gain | -26.9 dB at fast, -21.7 dB at tt, -13.4 dB at slow | within 1 dB |
 | OTA open-loop gain at rest (project) | 72.9 dB at slow | 80 dB |
 | OTA open-loop gain at 0.2 V swing (project) | 69.3 dB at slow | 70 dB |
-| Mode-change step over 40 mismatch samples (stretch) | up to 53.0 mV at slow | 10 mV |
+| Mode-change step over 40 mismatch samples at the mid trim code (stretch) | up to 53.0 mV at slow | 10 mV |
 
 ## Layout
 
