@@ -10,7 +10,7 @@ The channel contains the charge amplifier rdo_amp (two OTA segments, common-mode
 |---|---|---|
 | VDD, VSS | supply | 1.5 to 1.95 V, shared by the analog blocks and the logic |
 | IREF | in | Bias current, 1 uA into the pin |
-| VREF | in | Reference voltage, 1.2 V, which sets VCM, the test step and both thresholds. The resistor string of rdo_refdiv loads the source and draws 5.3 uA at tt (`vref_ua` of the idd bench, extracted) |
+| VREF | in | Reference voltage, 1.2 V, which sets VCM, the test step and both thresholds. The resistor string of rdo_refdiv loads the source and draws 5.3 uA at tt (`vref_ua` of the idd bench in the CI run of commit 72066a8, extracted) |
 | INP, INN | in | Sensor backplates |
 | OUTP, OUTN | out | Differential output, common mode at VCM (about 0.8 V) |
 | CLK | in | 100 kHz clock for the sequencer and the comparators, may stop |
@@ -44,7 +44,7 @@ A tone that already plays at power-up leaves little offset at 1 kHz, because the
 
 ### Changing mode
 
-Change MODE at any time after DONE. The sequencer turns segment B's bias and its output cascodes on or off one at a time, two CLK edges apart. At the mid trim code the output steps by 2 to 3.5 mV on the corners, and by more at a lower code, which raises the gain. Over mismatch the step can reach tens of millivolts (see the open rows). The step settles within 0.05 ms.
+Change MODE at any time after DONE. The sequencer turns segment B's bias and its output cascodes on or off one at a time, two CLK edges apart. At the mid trim code the output steps by 2 to 3.5 mV on the corners, and by more at a lower code, which raises the gain. Over mismatch the step can reach tens of millivolts (see the open rows). The step settles in 0.045 to 0.070 ms on the corners (CI run of commit 72066a8, extracted).
 
 ### Trimming the gain
 
